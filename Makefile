@@ -1,0 +1,62 @@
+# kavcol build
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := kavcol_amp kavcol_caps kavcol_cds kavcol_bias kavcol_dac kavcol_cmp
+NETLISTS := $(LEAVES:%=build/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/kavcol_sar.sv rtl/kavcol_logic.sv
+
+export ROOT := $(CURDIR)
+
+.PHONY: all netlists logic channel test unit sar signoff sizing clean
+.SECONDARY: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# schematic and symbol from the block description
+xschem/%.sch xschem/%.sym: xschem/src/%.txt tools/schgen.py
+	$(PYTHON) tools/schgen.py $< xschem
+
+# subcircuit netlist from the schematic
+build/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist $@ has no subcircuit $*"; exit 1; }
+
+# logic compiled for the co-simulation
+logic: build/kavcol_logic
+build/kavcol_logic: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+# whole-channel bench at the typical corner
+channel: all
+	signoff sim signoff/kavcol.toml channel --corner tt
+
+# project tests, then sign-off of every configuration
+test: unit sar signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+sar: build/kavcol_sar_tb
+	@echo "SAR testbench"
+	@vvp -n build/kavcol_sar_tb | tee build/kavcol_sar_tb.log
+	@grep -q ' 0 failed' build/kavcol_sar_tb.log
+
+build/kavcol_sar_tb: rtl/kavcol_sar.sv tb/kavcol_sar_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build
