@@ -9,7 +9,7 @@ RTL := rtl/kavcol_sar.sv rtl/kavcol_logic.sv
 
 export ROOT := $(CURDIR)
 
-.PHONY: all netlists logic channel test unit sar signoff sizing clean
+.PHONY: all netlists logic channel test unit sar signoff sizing r3 clean
 .SECONDARY: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
 
 all: netlists logic
@@ -60,3 +60,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# RST gate level sensitivity of the loop and noise figures, outside CI
+r3: all
+	$(PYTHON) tools/r3_sensitivity.py
+
+# gm/ID sweep and load choice, outside CI
+sizing:
+	$(PYTHON) sizing/gmid.py all --plots doc/img

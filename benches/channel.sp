@@ -9,12 +9,13 @@ kavcol channel: power-up, calibration through the logic, one read of a 150 mV pi
 .param edge=2n
 .param t_read=33u
 
-* The channel and its logic come up with a 1 us supply ramp; the logic's power-on
-* reset is released at 1 us.
+* The channel and its logic come up with a 1 us supply ramp. The logic's power-on
+* reset is released at 1.05 us, between clock edges, so the 10 us wait ends at 11 us
+* at every corner.
 vdd vdd 0 pwl(0 0 1u {supply})
 vddd vddd 0 pwl(0 0 1u {supply})
 vss vss 0 0
-vrstn rstn 0 pwl(0 0 1u 0 '1u+edge' {supply})
+vrstn rstn 0 pwl(0 0 1.05u 0 '1.05u+edge' {supply})
 vclock clock 0 pulse(0 {supply} 0 {edge} {edge} '50n-edge' 100n)
 ibias ibias_pin 0 1u
 ribias ibias_pin 0 100meg
@@ -56,7 +57,7 @@ xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 hal
 cadc_r hr vss 50f
 cadc_s hs vss 50f
 
-.save v(xchannel.g) i(vdd) v(vdd) v(hs) v(hr) v(pix) v(pix_high) v(pix_low) v(vref) v(ready)
+.save v(xchannel.g) v(xchannel.out) i(vdd) v(vdd) v(hs) v(hr) v(pix) v(pix_high) v(pix_low) v(vref) v(ready)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .control
 set num_threads=1
@@ -91,7 +92,10 @@ echo "t_supply = 0" >> channel.txt
 echo "t_wait_end = 10.95e-6" >> channel.txt
 echo "t_read = 33e-6" >> channel.txt
 let g = v(xchannel.g)
+let out = v(xchannel.out)
 let supply_current = i(vdd)
-wrdata channel.dat g supply_current
+let hold_reset = v(hr)
+let hold_signal = v(hs)
+wrdata channel.dat g supply_current out hold_reset hold_signal
 .endc
 .end

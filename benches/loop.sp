@@ -5,6 +5,7 @@ kavcol loop: loop gain at OUT in the gain-4 and reset configurations
 .include $ROOT/benches/common.inc
 
 .param supply={vdd}
+.param rst_offset=0
 
 * supplies and references
 vdd vdd 0 {supply}
@@ -21,6 +22,7 @@ xpixel vpix vss fd pix kavcol_pixel
 
 * RST level set by the control section, SHS tracking, code 32 with HALF on
 vrst_level rst_in 0 {supply}
+vrst_offset rst_offset_level 0 {rst_offset}
 xdrive_rst rst_in rst kavcol_drive
 vhigh high 0 {supply}
 xshs high shs kavcol_drive
@@ -37,7 +39,7 @@ xhalf high half kavcol_drive
 
 * channel with the probe: voltage from OUT_AMP to OUT, current into OUT
 xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 half hr hs q
-+ out_amp out vbp vbpc vbnc g kavcol_channel_probe
++ out_amp out vbp vbpc vbnc vbd g kavcol_channel_probe
 vinj out out_amp dc 0 ac 0
 iinj 0 out dc 0 ac 0
 itest 0 g dc 0
@@ -100,8 +102,17 @@ while $search_step < 24
   set search_step = $&next_step
 end
 alter itest dc = 0
+let gate = $rst_gate + v(rst_offset_level)
+set rst_gate = $&gate
 alter vrst_level dc = $rst_gate
+alter itest dc = 1e-12
 op
+let offset = v(g) - v(out)
+set offset_test = $&offset
+alter itest dc = 0
+op
+let resistance = ($offset_test - v(g) + v(out)) / 1e-12
+set switch_ohm = $&resistance
 echo "rst_gate = $rst_gate"
 echo "switch_ohm = $switch_ohm"
 let out_minus_reset = v(out) - $reset_level

@@ -11,6 +11,7 @@ kavcol noise: input-referred noise at PIX, amplify phase, SHS closed
 .include $ROOT/benches/common.inc
 
 .param supply={vdd}
+.param rst_offset=0
 
 * supplies and references
 vdd vdd 0 {supply}
@@ -32,6 +33,7 @@ itest_pixel 0 pix_replica dc 0
 
 * RST level set by the control section, SHS tracking, code 32 with HALF on
 vrst_level rst_in 0 {supply}
+vrst_offset rst_offset_level 0 {rst_offset}
 xdrive_rst rst_in rst kavcol_drive
 vhigh high 0 {supply}
 xshs high shs kavcol_drive
@@ -48,16 +50,17 @@ xhalf high half kavcol_drive
 
 * channel, probe shorted
 xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 half hr hs q
-+ out_amp out vbp vbpc vbnc g kavcol_channel_probe
++ out_amp out vbp vbpc vbnc vbd g kavcol_channel_probe
 vinj out out_amp dc 0
 itest 0 g dc 0
 cadc_r hr vss 50f
 cadc_s hs vss 50f
 
 * shunts that remove the bias block's noise in the second run
-cshunt_vbp vbp vdd 1 
+cshunt_vbp vbp vdd 1
 cshunt_vbpc vbpc vdd 1
 cshunt_vbnc vbnc vss 1
+cshunt_vbd vbd vdd 1
 .options sparse
 
 .control
@@ -67,6 +70,7 @@ set wr_vecnames
 alter cshunt_vbp c = 1e-18
 alter cshunt_vbpc c = 1e-18
 alter cshunt_vbnc c = 1e-18
+alter cshunt_vbd c = 1e-18
 
 * follower output resistance and level
 op
@@ -112,8 +116,17 @@ while $search_step < 24
   set search_step = $&next_step
 end
 alter itest dc = 0
+let gate = $rst_gate + v(rst_offset_level)
+set rst_gate = $&gate
 alter vrst_level dc = $rst_gate
+alter itest dc = 1e-12
 op
+let offset = v(g) - v(out)
+set offset_test = $&offset
+alter itest dc = 0
+op
+let resistance = ($offset_test - v(g) + v(out)) / 1e-12
+set switch_ohm = $&resistance
 echo "rst_gate = $rst_gate"
 echo "switch_ohm = $switch_ohm"
 let out_minus_reset = v(out) - $reset_level
@@ -134,6 +147,7 @@ wrdata noise.dat onoise_spectrum
 alter cshunt_vbp c = 1
 alter cshunt_vbpc c = 1
 alter cshunt_vbnc c = 1
+alter cshunt_vbd c = 1
 noise v(hs) vin dec 50 1 1g
 setplot previous
 wrdata noise_quiet.dat onoise_spectrum

@@ -54,7 +54,7 @@ SAMPLE_DECK = """kavcol trim sample: power-up and calibration against the refere
 vdd vdd 0 pwl(0 0 1u {{supply}})
 vddd vddd 0 pwl(0 0 1u {{supply}})
 vss vss 0 0
-vrstn rstn 0 pwl(0 0 1u 0 '1u+edge' {{supply}})
+vrstn rstn 0 pwl(0 0 1.05u 0 '1.05u+edge' {{supply}})
 vclock clock 0 pulse(0 {{supply}} 0 {{edge}} {{edge}} '50n-edge' 100n)
 ibias ibias_pin 0 1u
 ribias ibias_pin 0 100meg

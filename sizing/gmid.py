@@ -30,8 +30,9 @@ AMPLIFIER = {
     "M1": ("nfet_01v8", 20.0, 1.0, 10.2e-6),
     "M2": ("nfet_01v8", 10.0, 0.5, 10.2e-6),
     "M4": ("pfet_01v8", 24.0, 0.5, 10.2e-6),
+    "M3": ("pfet_01v8", 4.0, 4.0, 1.0e-6),
 }
-LOAD_KIND, LOAD_LENGTH, LOAD_UNIT_CURRENT, LOAD_UNITS = "pfet_01v8", 4.0, 1.0e-6, 8
+LOAD_KIND, _, LOAD_LENGTH, LOAD_UNIT_CURRENT = AMPLIFIER["M3"]
 
 # K keeps rising up to the end of the pfet's strong branch (about 20 S/A) because
 # its gamma falls in moderate inversion, so the load units are held to this gate area.
@@ -54,11 +55,11 @@ def instance_name(kind, length):
     return f"{kind[0]}{str(length).replace('.', 'p')}"
 
 
-def write_deck(condition, devices, vgs_steps, extra=""):
+def write_deck(condition, devices, vgs_steps):
     """ngspice deck that prints the operating point and drain noise of every device at every gate step.
 
-    devices holds (name, kind, line) where line is the netlist text of the device
-    between drain node d_NAME and its source rail, or a MOS when kind names one.
+    devices holds (name, kind, line). The line connects the device from node d_NAME
+    to its source rail, and a kind other than nfet or pfet prints no gm.
     """
     process, vdd, temp = CONDITIONS[condition] if isinstance(condition, str) else condition
     lines = [f"gm/ID sweep {process} {vdd} V {temp} C",
@@ -68,8 +69,7 @@ def write_deck(condition, devices, vgs_steps, extra=""):
              f"vgn gn 0 dc 0 ac 1",
              f"vgp gp 0 dc {vdd}",
              f"vdn dn 0 {vdd / 2}",
-             f"vdp dp 0 {vdd / 2}",
-             extra]
+             f"vdp dp 0 {vdd / 2}"]
     for name, kind, line in devices:
         rail = "dp" if kind.startswith("pfet") else "dn"
         lines.append(f"vs_{name} {rail} d_{name} 0")
@@ -112,8 +112,8 @@ def mos_line(name, kind, width, length):
             f"ad={width * 0.29:g} as={width * 0.29:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g}")
 
 
-def run_ngspice(deck, workdir=None):
-    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+def run_ngspice(deck):
+    with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "sweep.sp")
         with open(path, "w") as handle:
             handle.write(deck)
@@ -133,7 +133,9 @@ def parse_log(log):
             continue
         try:
             if words[0] == "OP":
-                values = [float(word) for word in words[3:7]]
+                values = [float(word) for word in words[3:]]
+                if len(values) != 4:
+                    raise ValueError("expected four values")
                 points[(words[1], float(words[2]))] = dict(zip(("id", "gm", "gds", "vdsat"), values))
             elif words[0] == "NOISE":
                 spectra[(words[1], float(words[2]))] = [float(word) ** 2 for word in words[3:]]
@@ -201,7 +203,7 @@ def gamma_gm(thermal, temp_c):
     return thermal / (4 * BOLTZMANN * (temp_c + 273.15))
 
 
-def sweep_condition(condition, workdir=None):
+def sweep_condition(condition):
     process, vdd, temp = CONDITIONS[condition]
     devices, sizes = [], {}
     for kind, width, lengths in DEVICES:
@@ -210,7 +212,7 @@ def sweep_condition(condition, workdir=None):
             devices.append((name, kind, mos_line(name, kind, width, length)))
             sizes[name] = (kind, width, length)
     print(f"gmid: sweeping {len(devices)} devices at {condition}", flush=True)
-    points, spectra, frequency = parse_log(run_ngspice(write_deck(condition, devices, VGS_STEPS), workdir))
+    points, spectra, frequency = parse_log(run_ngspice(write_deck(condition, devices, VGS_STEPS)))
     rows = []
     for name, (kind, width, length) in sizes.items():
         for vgs in VGS_STEPS:
@@ -317,6 +319,7 @@ def device_point(rows, condition, name):
             "vgs": interpolate(branch, "id_w", density, "vgs"),
             "gamma": interpolate(branch, "id_w", density, "gamma"),
             "vdsat": interpolate(branch, "id_w", density, "vdsat"),
+            "fco": interpolate(branch, "id_w", density, "fco"),
             "id_w": density}
 
 
@@ -351,13 +354,18 @@ def choose(rows, condition=SIZING_CONDITION):
             "reset": reset, "swing_top": reset + SWING_ABOVE_RESET, "swing_margin": vdd - used}
 
 
-def report(result):
-    m1, m2, m4 = result["m1"], result["m2"], result["m4"]
-    print(f"gmid: at {result['condition']} ({result['vdd']} V)")
-    for name, point in (("M1", m1), ("M2", m2), ("M4", m4)):
+def report_devices(rows, condition):
+    print(f"gmid: amplifier devices at {condition} (M3 is one of its eight units)")
+    for name in AMPLIFIER:
         kind, width, length, current = AMPLIFIER[name]
-        print(f"  {name} {kind} W={width} L={length} at {current * 1e6:.1f} uA: "
-              f"gm/ID {point['gm_id']:.1f} S/A, VGS {point['vgs']:.3f} V, gamma {point['gamma']:.2f}")
+        point = device_point(rows, condition, name)
+        print(f"  {name} {kind} W={width:g} L={length:g} at {current * 1e6:.1f} uA: "
+              f"gm/ID {point['gm_id']:.1f} S/A, VGS {point['vgs']:.3f} V, gamma {point['gamma']:.2f}, "
+              f"f_co {point['fco'] / 1e3:.0f} kHz")
+
+
+def report(result):
+    print(f"gmid: load choice at {result['condition']} ({result['vdd']} V)")
     print(f"  cascode headroom 2/(gm/ID)2 + 2/(gm/ID)4 = {result['cascode_headroom']:.3f} V")
     print(f"  largest K {result['k_unlimited']:.3f} V^2 at (gm/ID)3 = {result['gmid_unlimited']:.1f} S/A")
     print(f"  load (gm/ID)3 for largest K within {LOAD_UNIT_AREA_LIMIT:g} um2 per unit = "
@@ -424,6 +432,8 @@ def main(argv=None):
             print(f"gmid: wrote {len(rows)} rows to {arguments.sweep_file}")
         if arguments.step in ("choose", "all"):
             rows = read_sweep(arguments.sweep_file)
+            for condition in CONDITIONS:
+                report_devices(rows, condition)
             result = choose(rows)
             report(result)
             if arguments.plots:

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of the channel was reviewed by reading before any circuit was designed, and
+a second reading of the plan and the specification found two more cases. Each case
+below was worked through against the circuit as built. The table gives the failing
+case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The search keeps a bit while the reset level at trial plus half a unit lies
+       below VREF, so removing HALF afterwards leaves an error of -0.5 to -1.5 LSB.
+       With comparator and DNL terms the trim budget exceeded 0.6 mV.
+     - serious
+     - HALF is on during the power-up wait and in normal operation, off during the
+       search and on after it, so the result rounds to the nearest code. The replica
+       column runs at code 32 with HALF on.
+     - SAR testbench (``make sar``): balance points at n + 0.3 and n + 0.7 return n
+       and n + 1 within half an LSB, for nine values of n in both orders, and HALF is
+       checked at every comparator clock. Trim row over 20 samples.
+   * - R2
+     - Trim span under 8 mV upward at the cold corners, because gm1 grows with the
+       added current and with cold.
+     - serious
+     - DAC unit of about 68 nA and a fixed load of 8 uA, so the span from code 32
+       upward exceeds 8 mV at both cold corners.
+     - Range bench at every corner, printing the upward and downward spans
+       (``span_up_mv``, ``span_down_mv``) and the smaller as ``span_mv``.
+   * - R3
+     - With RST and CAL open, G has no DC path. Junction leakage and gmin pull it far
+       below the reset level, M1 turns off and the loop and noise figures are
+       meaningless.
+     - serious
+     - The loop and noise benches bisect the RST gate level until the real switch
+       measures 1.5 Gohm (1 pA injected at G), then print V(OUT) minus the reset
+       level and give no figure when it exceeds 5 mV.
+     - ``out_minus_reset_mv`` in both benches; one run of ``make r3`` at tt with the
+       gate level moved by -50 and +50 mV (doc/runs/r3_sensitivity.md).
+   * - R4
+     - A slip in a drawn block's schematic never reaches the benches, which simulate
+       its extraction, so the planted Cf fault could not move the gain row.
+     - moderate
+     - The model-moving circuit fault goes into a netlist simulated as written, and the
+       Cf slip goes into the layout script.
+     - Not built yet: the layouts and those two faults are on the pending list.
+   * - R5
+     - A 250 mV ramp never reaches the 3.88 gain point at the fast corners.
+     - moderate
+     - The swing bench ramps PIX by 0.45 V after a reset phase, sized from two replica
+       followers, with the diffusion starting at the pixel supply so the column bias
+       stays saturated. No crossing prints no figure.
+     - Swing row at every corner; ``ramp_top_v`` shows how far the ramp reached.
+   * - R6
+     - Settling measured on the held HS includes the SHS pedestal, so HS never enters
+       the 0.6 mV band of its held value.
+     - moderate
+     - ``settle_ns`` is taken on HS while it tracks with SHS closed, against its value
+       at 3.99 us. The pedestal stays in the gain figure through HS minus HR.
+     - Settling row at every corner.
+   * - R7
+     - IBIAS is mirrored 1:8 into M3, which multiplies the diode's noise by 8 inside
+       the loop's band.
+     - moderate
+     - VBP is filtered by a kit resistor and MIM capacitor in the bias block.
+     - Noise row; the noise bench prints ``bias_share_pct``, the share of the output
+       noise power that goes away when the bias gates are shunted.
+   * - R8
+     - The settling budget left out the column line, whose slew and pole come before
+       the loop.
+     - moderate
+     - The step bench drives PIX through the pixel model with its 4 uA column bias and
+       1.5 pF, and the settling figure includes the column.
+     - Settling row at ss_hot.
+   * - S1
+     - During calibration SHR and SHS passed through from the sensor. A sample taken
+       while a trial integrates pulls OUT through CS, so a trial decision can flip and
+       the search ends an LSB low.
+     - serious
+     - The logic holds SHR and SHS low and owns RST until calibration ends, and a new
+       output READY tells the sensor when it may read and step the pixel.
+     - The channel bench runs the sensor's read cycle during calibration. The SAR
+       testbench toggles the read inputs at random and counts a failure for any SHR or
+       SHS pulse before READY.
+   * - S2
+     - The 150 mV step was applied to the floating diffusion, so PIX moved only about
+       125 mV and OUT about 0.5 V. The settling and swing limits at 0.6 V were never
+       exercised in a timed read.
+     - moderate
+     - The step and channel benches size the diffusion step from two replica followers
+       so that PIX moves 152 mV at every corner, and print no gain, function or
+       settling figure when PIX moves less than 150 mV.
+     - ``pix_step_mv`` in both benches; the test ``test_step_bench_refuses_a_small_pixel_step``.
