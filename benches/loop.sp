@@ -46,6 +46,11 @@ itest 0 g dc 0
 cadc_r hr vss 50f
 cadc_s hs vss 50f
 
+
+* Lower gmin, because its currents at the nearly floating G stand in for leakage and
+* move V(OUT) by about 2 mV at 1.5 Gohm.
+.options gmin=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -63,6 +63,11 @@ cshunt_vbnc vbnc vss 1
 cshunt_vbd vbd vdd 1
 .options sparse
 
+
+* Lower gmin, because its currents at the nearly floating G stand in for leakage and
+* move V(OUT) by about 2 mV at 1.5 Gohm.
+.options gmin=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -67,3 +67,6 @@ A scratch deck used `>` inside a `let` expression, which ngspice read as output 
 
 ## Power-on reset released on a clock edge
 The channel bench released the logic's reset at the same instant as a clock edge. At ff, 85 C the first edge counted, so the power-up wait ended 100 ns early and HALF fell before the sample that judges start-up, which then read 10.9 us. The benches release the reset between clock edges.
+
+## gmin at the floating gate
+With RST nominally open at 1.5 Gohm, ngspice's default gmin of 1 pS on the nodes around G carried about 1 pA and moved V(OUT) 2 to 3 mV from the reset level, so a 50 mV lower RST gate level broke the 5 mV guard of the loop and noise benches. Both decks set gmin to 1 fS, after which the offset is under 0.1 mV at 27 C and about 1.6 mV at 85 C, where junction leakage is real.
