@@ -3,7 +3,8 @@
 
 Runs two decks for one corner and mismatch sample: the mismatch-free reset level at
 code 32 with HALF on, which is the reference, then the sample itself from power-up
-through calibration by the logic. Prints error_mv and untrimmed_mv.
+through calibration by the logic, with the sensor's read cycle running. Prints
+error_mv and untrimmed_mv.
 """
 import os
 import subprocess
@@ -63,15 +64,20 @@ ribias ibias_pin 0 100meg
 vref vref_source 0 {reference}
 rref vref_source vref 5k
 
-* pixel at its reset level, reset held by the sensor after calibration
+* Pixel at its reset level. The sensor runs its 8 us read cycle from 0.45 us after
+* reset release, during calibration too, so that its sampling phases fall inside the
+* trials' integrations. The trimmed level is read while its RST phase holds the
+* channel in reset after calibration.
 vpix vpix 0 {{supply}}
 vfd fd 0 {{supply}}
 xpixel vpix vss fd pix kavcol_pixel
-vrst_in rst_in 0 pwl(0 0 1u 0 '1u+edge' {{supply}})
+vrst_in rst_in 0 pulse(0 {{supply}} 1.5u {{edge}} {{edge}} '1u-edge' 8u)
+vshr_in shr_in 0 pulse(0 {{supply}} 2.7u {{edge}} {{edge}} '1u-edge' 8u)
+vshs_in shs_in 0 pulse(0 {{supply}} 4u {{edge}} {{edge}} '1.5u-edge' 8u)
 
 .model kavcol_logic d_cosim simulation="ivlng" sim_args=["{root}/build/kavcol_logic"] delay=1n
-xlogic vddd vss clock rstn rst_in vss vss q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr shs
-+ ready kavcol_logic_io
+xlogic vddd vss clock rstn rst_in shr_in shs_in q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr
++ shs ready kavcol_logic_io
 xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 half hr hs q
 + kavcol_channel
 cadc_r hr vss 50f
@@ -80,10 +86,10 @@ cadc_s hs vss 50f
 .save v(xchannel.g) v(ready)
 .control
 set num_threads=1
-tran 5n 31u 0 5n
+tran 5n 34.5u 0 5n
 meas tran untrimmed find v(xchannel.g) at=10.95u
-meas tran trimmed find v(xchannel.g) at=30.9u
-meas tran ready_level find v(ready) at=30.9u
+meas tran trimmed find v(xchannel.g) at=34.4u
+meas tran ready_level find v(ready) at=34.4u
 echo "untrimmed = $&untrimmed" > sample.txt
 echo "trimmed = $&trimmed" >> sample.txt
 echo "ready = $&ready_level" >> sample.txt

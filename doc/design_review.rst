@@ -86,9 +86,13 @@ case, its severity, the fix and the test or run that covers it.
      - serious
      - The logic holds SHR and SHS low and owns RST until calibration ends, and a new
        output READY tells the sensor when it may read and step the pixel.
-     - The channel bench runs the sensor's read cycle during calibration. The SAR
-       testbench toggles the read inputs at random and counts a failure for any SHR or
-       SHS pulse before READY.
+     - The SAR testbench toggles the read inputs at random and counts a failure for any
+       SHR or SHS pulse before READY; the planted fault ``read_phases_during_calibration``
+       removes the gating and must fail it. The channel and trim benches run the
+       sensor's read cycle during calibration. With the gating removed from a copy of
+       the logic, the trim bench at tt still met its row (worst of 20 samples 0.307 mV
+       against 0.247 mV with the gating), so the trim row alone does not catch this
+       fault.
    * - S2
      - The 150 mV step was applied to the floating diffusion, so PIX moved only about
        125 mV and OUT about 0.5 V. The settling and swing limits at 0.6 V were never
