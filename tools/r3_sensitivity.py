@@ -69,7 +69,8 @@ def main():
     worst_noise = max(abs(float(results[("noise", o)]["vn_uv"]) / base_noise - 1) for o in OFFSETS)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc", ":!README.md"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     source = commit + (" with uncommitted changes" if dirty else "")
     text = ["# RST gate level sensitivity", "",
