@@ -20,7 +20,7 @@ The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized
 ## Results
 
 <!-- results start -->
-From `signoff run signoff/kavcol.toml` at commit c12277d, which ended in SIGNOFF OPEN with the rows of signoff/pending open. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and the noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` at commit fcb7158, which ended in SIGNOFF OPEN with the rows of signoff/pending open. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and the noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ From `signoff run signoff/kavcol.toml` at commit c12277d, which ended in SIGNOFF
 | supply current averaged over a read cycle, comparator idle | at most 60 | 18.014 | uA | tt | 18.014 | 18.014 | met on the schematic |
 | closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9963 |  | ss_cold | 3.9963 | 3.9998 | met on the schematic |
 | settling to 0.1 % of a 0.6 V output step | at most 1000 | 717.1 | ns | ss_hot | 489.5 | 717.1 | met on the schematic |
-| phase margin of the gain-4 loop | at least 55 | 100.22 | deg | ff_cold | 100.22 | 102.8 | met on the schematic |
-| phase margin of the unity-feedback reset loop | at least 55 | 84.54 | deg | ss_cold | 84.54 | 89.43 | met on the schematic |
+| phase margin of the gain-4 loop | at least 55 | 100.22 | deg | ff_cold | 100.22 | 102.79 | met on the schematic |
+| phase margin of the unity-feedback reset loop | at least 55 | 84.54 | deg | ss_cold | 84.54 | 89.44 | met on the schematic |
 | output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.768 | V | ss_cold | 0.768 | 1.0146 | met on the schematic |
-| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 111.32 | uV | ff_hot | 92.92 | 111.32 | met on the schematic |
-| input-referred noise at the pixel node, rms, stretch target | at most 300 | 111.32 | uV | ff_hot | 92.92 | 111.32 | met on the schematic (stretch) |
+| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 111.29 | uV | ff_hot | 92.92 | 111.29 | met on the schematic |
+| input-referred noise at the pixel node, rms, stretch target | at most 300 | 111.29 | uV | ff_hot | 92.92 | 111.29 | met on the schematic (stretch) |
 | trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.361 | mV | ss_cold | 9.361 | 11.763 | met on the schematic |
-| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.246 | mV | tt sample 12 | 0.001 | 0.246 | met on the schematic |
+| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.247 | mV | tt sample 12 | 0.001 | 0.247 | met on the schematic |
 | reset level against the reference before calibration, sigma over the samples | no limit | 1.4318 | mV | tt, sigma of 20 samples | 1.4318 | 1.4318 | measured on the schematic (stretch) |
 | settled output of the real-number model against the transistors | at most 2 |  | % |  |  |  | not measured |
 | self-checking bench of the logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
