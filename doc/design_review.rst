@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed by reading before any circuit was designed, and
-a second reading of the plan and the specification found two more cases. Each case
-below was worked through against the circuit as built. The table gives the failing
+The architecture of the channel was read for faults before any circuit was designed,
+and a second reading of the architecture and the specification found two more cases
+(S1 and S2). Each case below was worked through against the circuit as built. The table gives the failing
 case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
