@@ -4,27 +4,31 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kavcol_amp kavcol_caps kavcol_cds kavcol_bias kavcol_dac kavcol_cmp
 NETLISTS := $(LEAVES:%=build/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kavcol_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/kavcol_sar.sv rtl/kavcol_logic.sv
 
 export ROOT := $(CURDIR)
 
-.PHONY: all netlists logic channel test unit sar signoff sizing r3 clean
-.SECONDARY: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
+.PHONY: all netlists logic layouts channel test unit sar signoff sizing r3 clean
 
-all: netlists logic
+all: netlists logic layouts
 
 netlists: $(NETLISTS)
-
-# schematic and symbol from the block description
-xschem/%.sch xschem/%.sym: xschem/src/%.txt tools/schgen.py
-	$(PYTHON) tools/schgen.py $< xschem
 
 # subcircuit netlist from the schematic
 build/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist $@ has no subcircuit $*"; exit 1; }
+
+# layout from its Magic script, which writes build/layout/CELL.gds
+layouts: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
 # logic compiled for the co-simulation
 logic: build/kavcol_logic
