@@ -1,9 +1,6 @@
 Column amplifier open-loop gain over the swing
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/kavcol_amp.spice
-.temp 27
 
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 
 * VBP from one M3 unit as a diode at IBIAS
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,7 +42,7 @@ while shift < 0.6125
   ac lin 1 10 10
   let gain = db(v(out))
   setplot const
-  echo step out = $&op1.level gain = $&ac1.gain
+  echo step: out $&op1.level V, gain $&ac1.gain dB
   if shift = 0
     let reset_v = op1.level
     let vbp_v = op1.vbp

@@ -1,19 +1,18 @@
-Gain capacitor values
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/kavcol_caps.spice
+Gain capacitor ratio
 
-* drive PIX on one copy and OUT on the other
+* Cin from G with PIX driven
 xin pix_a g_a 0 0 kavcol_caps
-vpix pix_a 0 dc 0.6 ac 1
-vga g_a 0 dc 0.6
+vpix pix_a 0 dc {vdd / 3} ac 1
+vga g_a 0 dc {vdd / 3}
 
+* Cf from G with OUT driven
 xfb 0 g_b out_b 0 kavcol_caps
-vout out_b 0 dc 0.6 ac 1
-vgb g_b 0 dc 0.6
+vout out_b 0 dc {vdd / 3} ac 1
+vgb g_b 0 dc {vdd / 3}
 
 .control
 set num_threads=1
-echo "running ac at 1 MHz"
+echo "caps_unit: ac at 1 MHz"
 ac lin 1 1meg 1meg
 
 * take each capacitance from the current into its held G
