@@ -1,9 +1,6 @@
 Column amplifier gain-4 loop
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/kavcol_amp.spice
-.temp 27
 
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 
 * VBP from one M3 unit as a diode at IBIAS
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,11 +25,13 @@ xamp vdd 0 g x load vbp vbpc vbnc kavcol_amp
 vprobe y x dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 
-* gain-4 network, sample and ADC load
-cin g pix 2p
-cf y g 0.5p
-chold y 0 0.5p
-cadc y 0 50f
+* gain-4 capacitors, switches with SHS closed, comparator idle, ADC load
+xcaps pix g y 0 kavcol_caps
+xcds vdd 0 g y vref 0 0 0 vdd hr hs kavcol_cds
+xcmp vdd 0 y vref 0 q kavcol_cmp
+cadc_r hr 0 50f
+cadc_s hs 0 50f
+vref vref 0 0.6
 vpix pix 0 dc 0 pulse(0 10m 100n 1n 1n 10u 20u)
 
 * Give G a DC path of 1 Gohm, which puts its pole near 60 Hz, far below the loop's band.
@@ -42,24 +41,25 @@ rdc g y 1g
 set num_threads=1
 
 * check the operating point
+echo "amp_loop: operating point"
 op
 let reset_v = v(y)
-* add the 5 fF wire estimate on G
-let cg_ff = 1e15 * @m.xamp.xm1.msky130_fd_pr__nfet_01v8[cgg] + 5
-let beta = 0.5 / (0.5 + 2 + cg_ff / 1000)
+let vbpc_v = v(vbpc)
 echo reset_v = $&reset_v
-echo cg_ff = $&cg_ff
-echo beta = $&beta
+echo vbpc_v = $&vbpc_v
 
 * inject voltage, then current, and combine the two (Middlebrook)
-echo running the voltage injection
+echo "amp_loop: voltage injection"
 ac dec 40 1k 1g
 let vx = v(x)
 let vy = v(y)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-echo running the current injection
+echo "amp_loop: current injection"
 ac dec 40 1k 1g
+* Take the feedback factor from this run, where x and y are one node. The
+* voltage injection would count the amplifier's own coupling from G to x against it.
+let beta_mag = abs(v(g) / v(y))
 let forward = -i(vprobe)
 let tv = -ac1.vx / ac1.vy
 let ti = (1 - forward) / forward
@@ -70,14 +70,14 @@ let loop_phase = 180 / pi * cph(loop)
 meas ac ugf when loop_mag=1 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf
 meas ac loop_gain_db find loop_db at=1e3
+meas ac beta find beta_mag at=100e3
 let ugf_mhz = ugf / 1e6
 let pm_deg = 180 + phase_at_ugf
 echo ugf_mhz = $&ugf_mhz
 echo pm_deg = $&pm_deg
-echo loop_gain_db = $&loop_gain_db
 
 * step PIX by 10 mV and time the output to 63 %
-echo running the step
+echo "amp_loop: 10 mV step"
 tran 0.1n 1.2u
 let out = v(y)
 meas tran start_v find out at=99n

@@ -1,12 +1,6 @@
 CDS switch resistance and pedestal
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/kavcol_cds.spice
-.include build/kavcol_caps.spice
-.temp 27
-.param supply=1.8
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 
 * resistance copies, each switch held 1 mV across
 vlevel level 0 dc 0.6
@@ -20,9 +14,9 @@ vcal gc level dc 1m
 vout_c out_c 0 dc 0.6
 
 * control drivers
-vrst rst_in 0 pwl(0 {supply} 0.8u {supply} 0.801u 0)
-vshr shr_in 0 pwl(0 0 0.2u 0 0.201u {supply} 1.0u {supply} 1.001u 0)
-vshs shs_in 0 pwl(0 0 0.2u 0 0.201u {supply} 1.5u {supply} 1.501u 0)
+vrst rst_in 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
+vshr shr_in 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.0u {vdd} 1.001u 0)
+vshs shs_in 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.5u {vdd} 1.501u 0)
 xbrst rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd vdd shr sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd vdd shs sky130_fd_sc_hd__buf_2

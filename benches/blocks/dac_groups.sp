@@ -1,19 +1,15 @@
 kavcol_dac group currents, half unit and headroom
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/kavcol_bias.spice
-.include build/kavcol_dac.spice
-.temp 27
 
 * supply and reference
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 ib ibias 0 1u
 rib ibias 0 100meg
 
 xbias vdd 0 ibias vbp vbpc vbnc vbd kavcol_bias
 xdac vdd 0 vbd load d0 d1 d2 d3 d4 d5 half kavcol_dac
 
-* LOAD held where M3 leaves it
-vload load 0 1.5
+* LOAD held 0.3 V below VDD, where M3 leaves it
+vload load vdd -0.3
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -27,13 +23,15 @@ set num_threads=1
 * keep results in variables, because every op starts a new plot
 echo "dac_groups: code 0"
 op
+let tmp = v(vdd)
+set supply = "$&tmp"
 let tmp = i(vload)
 set zero = "$&tmp"
 
 * measure each group alone
 foreach input vd0 vd1 vd2 vd3 vd4 vd5 vhalf
   echo "dac_groups: $input alone"
-  alter $input dc=1.8
+  alter $input dc=$supply
   op
   let tmp = i(vload)
   set i_$input = "$&tmp"
@@ -42,18 +40,18 @@ end
 
 * sweep LOAD at full scale
 foreach input vd0 vd1 vd2 vd3 vd4 vd5
-  alter $input dc=1.8
+  alter $input dc=$supply
 end
-echo "dac_groups: full scale at LOAD 1.45, 1.5 and 1.6 V"
-alter vload dc=1.45
+echo "dac_groups: full scale at LOAD 0.35, 0.3 and 0.2 V below VDD"
+alter vload dc=-0.35
 op
 let tmp = i(vload)
 set full_low = "$&tmp"
-alter vload dc=1.5
+alter vload dc=-0.3
 op
 let tmp = i(vload)
 set full_mid = "$&tmp"
-alter vload dc=1.6
+alter vload dc=-0.2
 op
 let tmp = i(vload)
 set full_high = "$&tmp"
