@@ -11,7 +11,7 @@ RTL := rtl/kavcol_sar.sv rtl/kavcol_logic.sv
 
 export ROOT := $(CURDIR)
 
-.PHONY: all netlists logic layouts channel test unit sar signoff sizing r3 clean
+.PHONY: all netlists logic layouts channel test unit sar signoff sizing r3 blocks clean
 
 all: netlists logic layouts
 
@@ -72,3 +72,26 @@ r3: all
 # gm/ID sweep and load choice, outside CI
 sizing:
 	$(PYTHON) sizing/gmid.py all --plots doc/img
+
+# block decks at the five corners and the crossings, outside CI
+BLOCKS_CONFIG := benches/blocks/kavcol_blocks.toml
+BLOCK_BENCHES := op amp_gain amp_loop bias_channel caps_unit cds_switches cmp_decision cmp_inputs cmp_offset dac_groups dac_lsb
+BLOCK_RUNS := tt ss_cold ss_hot ff_cold ff_hot ff_hot@vdd=1.7 ss_cold@vdd=1.9 ss_cold_rc_low ff_hot_rc_high
+
+blocks: all
+	$(MAKE) $(BLOCK_BENCHES:%=build/blocks/%.log)
+	cat $(BLOCK_BENCHES:%=build/blocks/%.log) > doc/runs/blocks.log
+	@echo "blocks: figures in doc/runs/blocks.log"
+
+build/blocks/%.log: FORCE
+	@mkdir -p build/blocks
+	@rm -f $@
+	@for run in $(BLOCK_RUNS); do \
+	  corner=$${run%%@*}; at=$${run#*@}; \
+	  if [ "$$at" = "$$run" ]; then at=""; else at="--at $$at"; fi; \
+	  echo "blocks: $* at $$corner $$at"; \
+	  signoff sim $(BLOCKS_CONFIG) $* --corner $$corner $$at > $@.run 2>&1 || { cat $@.run; exit 1; }; \
+	  grep -v '^Not a sign-off' $@.run >> $@; \
+	done
+
+FORCE:

@@ -16,7 +16,8 @@ vdd vdd 0 pwl(0 0 1u {supply})
 vddd vddd 0 pwl(0 0 1u {supply})
 vss vss 0 0
 vrstn rstn 0 pwl(0 0 1.05u 0 '1.05u+edge' {supply})
-vclock clock 0 pulse(0 {supply} 0 {edge} {edge} '50n-edge' 100n)
+vclock_control clock_control 0 0
+aclock clock_control clock kavcol_clock
 ibias ibias_pin 0 1u
 ribias ibias_pin 0 100meg
 

@@ -56,7 +56,8 @@ vdd vdd 0 pwl(0 0 1u {{supply}})
 vddd vddd 0 pwl(0 0 1u {{supply}})
 vss vss 0 0
 vrstn rstn 0 pwl(0 0 1.05u 0 '1.05u+edge' {{supply}})
-vclock clock 0 pulse(0 {{supply}} 0 {{edge}} {{edge}} '50n-edge' 100n)
+vclock_control clock_control 0 0
+aclock clock_control clock kavcol_clock
 ibias ibias_pin 0 1u
 ribias ibias_pin 0 100meg
 
@@ -86,7 +87,7 @@ cadc_s hs vss 50f
 .save v(xchannel.g) v(ready)
 .control
 set num_threads=1
-tran 5n 34.5u 0 5n
+tran 20n 34.5u 0 20n
 meas tran untrimmed find v(xchannel.g) at=10.95u
 meas tran trimmed find v(xchannel.g) at=34.4u
 meas tran ready_level find v(ready) at=34.4u

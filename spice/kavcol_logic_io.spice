@@ -4,6 +4,11 @@
 * path depends on the run. Logic outputs reach the channel through kit buffers on the
 * digital supply, and Q comes back through a bridge.
 * Bridges switch at half the supply, with explicit 100 ps delays and 1 ns edges.
+* CLK is a digital node that a bench drives from kavcol_clock, because it reaches only
+* the co-simulated logic. An analog clock's edges cost about 60 % of a calibration run
+* in breakpoints.
+.model kavcol_clock d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
++ init_phase=0 rise_delay=100p fall_delay=100p
 .model kavcol_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model kavcol_dac_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n
@@ -12,8 +17,8 @@
 + D0 D1 D2 D3 D4 D5 HALF CAL CMPCLK RST SHR SHS READY
 
 * analog to logic
-abridge_in [CLK RSTN Q RSTIN SHRIN SHSIN] [clk_d rstn_d q_d rstin_d shrin_d shsin_d] kavcol_adc
-alogic [clk_d rstn_d q_d rstin_d shrin_d shsin_d]
+abridge_in [RSTN Q RSTIN SHRIN SHSIN] [rstn_d q_d rstin_d shrin_d shsin_d] kavcol_adc
+alogic [CLK rstn_d q_d rstin_d shrin_d shsin_d]
 + [d5_d d4_d d3_d d2_d d1_d d0_d half_d cal_d cmpclk_d rst_d shr_d shs_d ready_d] kavcol_logic
 
 * logic to kit buffers
