@@ -65,16 +65,16 @@ ribias ibias_pin 0 100meg
 vref vref_source 0 {reference}
 rref vref_source vref 5k
 
-* Pixel at its reset level. The sensor runs its 8 us read cycle from 0.45 us after
+* Pixel at its reset level. The sensor runs its 8 us read cycle from 2.45 us after
 * reset release, during calibration too, so that its sampling phases fall inside the
-* trials' integrations. The trimmed level is read while its RST phase holds the
-* channel in reset after calibration.
+* trials' integrations. Calibration ends at 27.25 us, and the trimmed level is read at
+* the end of the RST phase that follows.
 vpix vpix 0 {{supply}}
 vfd fd 0 {{supply}}
 xpixel vpix vss fd pix kavcol_pixel
-vrst_in rst_in 0 pulse(0 {{supply}} 1.5u {{edge}} {{edge}} '1u-edge' 8u)
-vshr_in shr_in 0 pulse(0 {{supply}} 2.7u {{edge}} {{edge}} '1u-edge' 8u)
-vshs_in shs_in 0 pulse(0 {{supply}} 4u {{edge}} {{edge}} '1.5u-edge' 8u)
+vrst_in rst_in 0 pulse(0 {{supply}} 3.5u {{edge}} {{edge}} '1u-edge' 8u)
+vshr_in shr_in 0 pulse(0 {{supply}} 4.7u {{edge}} {{edge}} '1u-edge' 8u)
+vshs_in shs_in 0 pulse(0 {{supply}} 6u {{edge}} {{edge}} '1.5u-edge' 8u)
 
 .model kavcol_logic d_cosim simulation="ivlng" sim_args=["{root}/build/kavcol_logic"] delay=1n
 xlogic vddd vss clock rstn rst_in shr_in shs_in q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr
@@ -87,10 +87,10 @@ cadc_s hs vss 50f
 .save v(xchannel.g) v(ready)
 .control
 set num_threads=1
-tran 20n 34.5u 0 20n
+tran 5n 28.5u 0 5n
 meas tran untrimmed find v(xchannel.g) at=10.95u
-meas tran trimmed find v(xchannel.g) at=34.4u
-meas tran ready_level find v(ready) at=34.4u
+meas tran trimmed find v(xchannel.g) at=28.4u
+meas tran ready_level find v(ready) at=28.4u
 echo "untrimmed = $&untrimmed" > sample.txt
 echo "trimmed = $&trimmed" >> sample.txt
 echo "ready = $&ready_level" >> sample.txt

@@ -3,7 +3,8 @@ Design review
 
 The architecture of the channel was read for faults before any circuit was designed,
 and a second reading of the architecture and the specification found two more cases
-(S1 and S2). Each case below was worked through against the circuit as built. The table gives the failing
+(S1 and S2). A review of the first cut, by reading its netlists and decks and simulating
+its schematics at the five corners, found six more (C1 to C6). Each case below was worked through against the circuit as built. The table gives the failing
 case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -50,7 +51,9 @@ case, its severity, the fix and the test or run that covers it.
      - moderate
      - The model-moving circuit fault goes into a netlist simulated as written, and the
        Cf slip goes into the layout script.
-     - Not built yet: the layouts and those two faults are on the pending list.
+     - The planted fault ``large_feedback_unit`` draws the centre Cf unit 20 % large in
+       the layout script and must fail the gain row through extraction. The
+       model-moving circuit fault waits for the model and is on the pending list.
    * - R5
      - A 250 mV ramp never reaches the 3.88 gain point at the fast corners.
      - moderate
@@ -102,3 +105,55 @@ case, its severity, the fix and the test or run that covers it.
        so that PIX moves 152 mV at every corner, and print no gain, function or
        settling figure when PIX moves less than 150 mV.
      - ``pix_step_mv`` in both benches; the test ``test_step_bench_refuses_a_small_pixel_step``.
+   * - C1
+     - The leaves were typed by a schematic writer from a private text format, with
+       devices in a grid joined only by net labels, so the topology could not be read
+       and an edit made in xschem was lost at the next build.
+     - serious
+     - Each leaf is drawn by hand in xschem with wires, signal from left to right and
+       supplies at top and bottom, with the reason for each size beside the device.
+       Regular groups are instance arrays. The writer and its text format are removed.
+     - One netgen comparison for each leaf, recorded in doc/runs/redraw_kavcol_*.md:
+       the netlists before and after hold the same devices, sizes and nets. The three
+       laid-out leaves lost their wire-load estimates, which extraction replaces.
+   * - C2
+     - VBPC was not filtered. Its sink alone gave about a quarter of the output noise
+       power, and much of the rest lay far above what a 1.8 us CDS interval needs.
+     - serious
+     - A 2 pF MIM capacitor from VBPC to VDD, and hold capacitors of 0.7 pF instead of
+       0.5 pF, which narrow the noise bandwidth at OUT as far as settling at ss_hot
+       allows.
+     - Noise row at every corner on the extracted layouts, with ``bias_share_pct``
+       printed at every corner (doc/results.md).
+   * - C3
+     - The comparator's kickback differs between OUT and VREF, and the trim row was
+       judged at tt alone.
+     - moderate
+     - The trim and trim_spread rows run 20 mismatch samples at all five corners. No
+       corner missed, so the comparator was left as it is.
+     - Trim and trim_spread rows at five corners.
+   * - C4
+     - M3 kept 45 to 54 mV above saturation at the cold corners, and the VBPC replica's
+       M3 copy sat in triode although its comment said it followed M3's knee.
+     - moderate
+     - The dense diode of the VBPC replica is longer (L 5.5 um instead of 3.5 um), so M3
+       keeps at least 114 mV at every corner and at codes 0, 32 and 63. The comments
+       now say what the simulation shows.
+     - The operating-point bench benches/op.sp (``make blocks``, doc/runs/blocks.log)
+       prints the smallest margin of M1 to M4 and of the DAC units, and the
+       comparator's idle current, at the five corners and the crossings.
+   * - C5
+     - Block figures came from uncommitted copies of the block decks with the corner
+       edited by hand, and several disagreed with the sign-off runs.
+     - moderate
+     - The block decks take their models, supply and temperature from signoff through
+       benches/blocks/kavcol_blocks.toml, which also holds the crossing corners.
+     - ``make blocks`` at the five corners and the crossings, recorded in
+       doc/runs/blocks.log, from which doc/blocks.md takes its tables.
+   * - C6
+     - Every operating point left the comparator's NAND latch at its metastable point,
+       drawing up to 29 uA at ff_hot.
+     - minor
+     - A nodeset on the latch (Q low, QB high) inside the comparator's schematic.
+     - The operating-point bench prints the comparator's idle current from a
+       transient.

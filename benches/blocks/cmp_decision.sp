@@ -1,16 +1,12 @@
 Comparator decision time and idle current
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/kavcol_cmp.spice
-.temp 27
-.param supply=1.8
 
-vclk_supply vclk_supply 0 {supply}
-vclk clk_in 0 pulse(0 {supply} 10n 1n 1n 49n 100n 7)
+* clock through a kit buffer on its own supply
+vclk_supply vclk_supply 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n 7)
 xclk clk_in 0 0 vclk_supply vclk_supply clk sky130_fd_sc_hd__buf_2
 
-* one comparator at each common-mode level, inputs through 10 kohm with 0.6 pF
-* cycles 0 to 6 carry -5, +1, -1, +1, +1, -1, -1 mV, changed 25 ns before each clock edge
+* One comparator at each common-mode level, inputs through 10 kohm with 0.6 pF.
+* Cycles 0 to 6 carry -5, +1, -1, +1, +1, -1, -1 mV, changed 25 ns before each clock edge.
 vp0 sp0 0 pwl(0 0.2975 75n 0.2975 76n 0.3005 175n 0.3005 176n 0.2995 275n 0.2995 276n 0.3005 475n 0.3005 476n 0.2995)
 vn0 sn0 0 pwl(0 0.3025 75n 0.3025 76n 0.2995 175n 0.2995 176n 0.3005 275n 0.3005 276n 0.2995 475n 0.2995 476n 0.3005)
 vp1 sp1 0 pwl(0 0.4975 75n 0.4975 76n 0.5005 175n 0.5005 176n 0.4995 275n 0.4995 276n 0.5005 475n 0.5005 476n 0.4995)
@@ -22,31 +18,47 @@ rp0 sp0 inp0 10k
 rn0 sn0 inn0 10k
 cp0 inp0 0 0.6p
 cn0 inn0 0 0.6p
-vdd0 vdd0 0 {supply}
+vdd0 vdd0 0 {vdd}
 x0 vdd0 0 inp0 inn0 clk q0 kavcol_cmp
 
 rp1 sp1 inp1 10k
 rn1 sn1 inn1 10k
 cp1 inp1 0 0.6p
 cn1 inn1 0 0.6p
-vdd1 vdd1 0 {supply}
+vdd1 vdd1 0 {vdd}
 x1 vdd1 0 inp1 inn1 clk q1 kavcol_cmp
 
 rp2 sp2 inp2 10k
 rn2 sn2 inn2 10k
 cp2 inp2 0 0.6p
 cn2 inn2 0 0.6p
-vdd2 vdd2 0 {supply}
+vdd2 vdd2 0 {vdd}
 x2 vdd2 0 inp2 inn2 clk q2 kavcol_cmp
 
 .control
 set num_threads=1
-save clk q0 q1 q2 i(vdd0) i(vdd1) i(vdd2)
+save clk vclk_supply q0 q1 q2 i(vdd0) i(vdd1) i(vdd2)
+
+* check the latch state at the operating point
+echo "operating point with CLK low"
+op
+let op_idle_na = 0
+foreach n 0 1 2
+  let i_na = -i(vdd$n) * 1e9
+  if i_na > op_idle_na
+    let op_idle_na = i_na
+  end
+end
+let op_q_v = max(v(q0), max(v(q1), v(q2)))
+echo "op_idle_na = $&op_idle_na"
+echo "op_q_v = $&op_q_v"
+destroy all
+
 echo "running seven decisions at 0.3, 0.5 and 0.7 V"
 tran 0.05n 1000n
 
 * check every decision and time each change of Q
-let half = 0.9
+let half = v(vclk_supply)[0] / 2
 compose expect values 0 1 0 1 1 0 0
 let errors = 0
 let delay_ns = 0

@@ -1,13 +1,10 @@
 Comparator kickback and input capacitance
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/kavcol_cmp.spice
-.temp 27
-.param supply=1.8
 
-vdd vdd 0 {supply}
-vclk_supply vclk_supply 0 {supply}
-vclk clk_in 0 pulse(0 {supply} 10n 1n 1n 49n 100n 3)
+vdd vdd 0 {vdd}
+
+* clock through a kit buffer on its own supply
+vclk_supply vclk_supply 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n 3)
 xclk clk_in 0 0 vclk_supply vclk_supply clk sky130_fd_sc_hd__buf_2
 
 * kickback copies, 1 mV apart through 10 kohm with 0.6 pF
@@ -40,12 +37,13 @@ x3 vdd 0 inp3 inn3 clk q3 kavcol_cmp
 
 .control
 set num_threads=1
-save clk inp0 inn0 inp1 inn1 inp2 inn2 i(vramp)
+save clk vclk_supply inp0 inn0 inp1 inn1 inp2 inn2 i(vramp)
 echo "running three decisions"
 tran 0.02n 300n
+let half = v(vclk_supply)[0] / 2
 
 * measure the kick in the second decision and when both inputs are back within 0.1 mV
-meas tran t_fall when v(clk)=0.9 fall=2
+meas tran t_fall when v(clk)=$&half fall=2
 let kick_mv = 0
 let kick_diff_mv = 0
 let recover_ns = 0

@@ -57,7 +57,7 @@ make
 make channel
 ```
 
-`make channel` simulates power-up, the calibration through the co-simulated logic and one read of a 150 mV pixel step, and prints the held CDS output (`cds_v`), the start-up time and the supply current. `make test` runs the project's own tests and then `signoff run` on every configuration in signoff/. Further targets, outside CI: `make sizing` (the gm/ID sweep and the load choice) and `make r3` (the RST gate-level sensitivity of the loop and noise benches).
+`make channel` simulates power-up, the calibration through the co-simulated logic and one read of a 150 mV pixel step, and prints the held CDS output (`cds_v`), the start-up time and the supply current. `make test` runs the project's own tests and then `signoff run` on every configuration in signoff/. `make` also draws the three laid-out leaves into build/layout/ from their Magic scripts. Further targets, outside CI: `make sizing` (the gm/ID sweep and the load choice), `make r3` (the RST gate-level sensitivity of the loop and noise benches) and `make blocks` (every block deck and the operating-point bench at the five corners and the crossings of the supply, temperature and passive ranges, recorded in doc/runs/blocks.log).
 
 ## Tools
 
@@ -66,6 +66,7 @@ make channel
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench, and the logic in co-simulation |
 | Icarus Verilog 13 | the logic, its testbench and its co-simulation |
 | xschem | netlists of the leaves |
+| Magic, netgen and KLayout | layouts of three leaves, their extraction, LVS and DRC |
 | SKY130A PDK under `$PDK_ROOT` | device models, xschem symbols and the sky130_fd_sc_hd buffers |
 | Python 3 with pytest and matplotlib | figure scripts, the sizing script and their tests |
 | signoff | the project's sign-off command |
@@ -76,11 +77,12 @@ make channel
 
 | Folder | Contents |
 |---|---|
-| xschem/src | block descriptions, one a leaf, from which tools/schgen.py types out the xschem schematics and symbols in xschem/ |
+| xschem | the six leaves, drawn by hand, with their symbols |
+| layout | Magic scripts that draw the amplifier, the gain capacitors and the trim DAC |
 | spice | the channel composition and the logic interface, written by hand |
 | rtl, tb | the trim search logic and its testbench |
 | benches | the bench decks, the pixel model and the figure scripts |
 | sizing | the gm/ID sweep and the load choice |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the channel's configuration, the locked limits, the pending list and one configuration for each laid-out leaf |
 | doc | datasheet, sizing, design review, results and failures |
 | tests | the project's tests, their cases and the planted faults |

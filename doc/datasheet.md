@@ -1,6 +1,6 @@
 # kavcol datasheet
 
-kavcol reads one pixel column. The pixel's source follower drives the column line PIX, which is coupled to the amplifier's gate G by Cin (four 0.5 pF MIM units). Cf (one unit) closes the loop from OUT back to G, so the closed-loop gain is -Cin/Cf = -4. RST shorts G to OUT while the pixel shows its reset level. When RST opens, the amplifier's offset and the pixel's reset level are stored on Cin, and the pixel's signal appears at OUT multiplied by -4. SHR and SHS sample OUT onto CR (node HR) and CS (node HS), and the column ADC converts HS - HR.
+kavcol reads one pixel column. The pixel's source follower drives the column line PIX, which is coupled to the amplifier's gate G by Cin (four 0.5 pF MIM units). Cf (one unit) closes the loop from OUT back to G, so the closed-loop gain is -Cin/Cf = -4. RST shorts G to OUT while the pixel shows its reset level. When RST opens, the amplifier's offset and the pixel's reset level are stored on Cin, and the pixel's signal appears at OUT multiplied by -4. SHR and SHS sample OUT onto CR (node HR) and CS (node HS), 0.7 pF each, and the column ADC converts HS - HR. The amplifier, the gain capacitors and the trim DAC are laid out (layout/), and the benches simulate their extracted netlists.
 
 ![G, OUT, HR and HS through power-up, calibration and one read at tt](img/channel_tt.png)
 
@@ -58,7 +58,7 @@ Until READY the logic owns RST and holds SHR and SHS low, whatever the sensor dr
 
 ## Bias and trim
 
-IBIAS is mirrored 1:8 into the load M3 from one copy of its unit, through an RC filter of about 0.75 us on VBP. The cascode gates track the process: VBPC from an M3 replica at half current, VBNC from an M1 replica at M1's current density plus a level shift. The DAC has 63 unit sources of about 71 nA in binary groups and a half unit, each steered to LOAD or to VSS, so it draws its full scale at every code. A higher code raises the reset level by about 0.36 mV per LSB at tt.
+IBIAS is mirrored 1:8 into the load M3 from one copy of its unit, through an RC filter of about 0.75 us on VBP. The cascode gates track the process: VBPC from an M3 replica at half current in series with a dense diode, decoupled to VDD by 2 pF, which keeps M3 at least 114 mV above saturation at every corner, VBNC from an M1 replica at M1's current density plus a level shift. The DAC has 63 unit sources of about 71 nA in binary groups and a half unit, each steered to LOAD or to VSS, so it draws its full scale at every code. A higher code raises the reset level by about 0.36 mV per LSB at tt.
 
 ## Benches
 

@@ -70,3 +70,45 @@ The channel bench released the logic's reset at the same instant as a clock edge
 
 ## gmin at the floating gate
 With RST nominally open at 1.5 Gohm, ngspice's default gmin of 1 pS on the nodes around G carried about 1 pA and moved V(OUT) 2 to 3 mV from the reset level, so a 50 mV lower RST gate level broke the 5 mV guard of the loop and noise benches. Both decks set gmin to 1 fS, after which the offset is under 0.1 mV at 27 C and about 1.6 mV at 85 C, where junction leakage is real.
+
+## M3 close to triode at the cold corners
+The operating-point bench found M3 only 45 to 54 mV above saturation at ff_cold and ss_cold, because the VBPC replica's M3 copy sits in triode at half current (it drops about 60 mV, not M3's knee) and the dense diode above it did not make up the rest at cold. The diode MR4 is now 5.5 um long instead of 3.5 um, which leaves M3 at least 114 mV above saturation at every corner and code. M4's computed margin at the top of the swing falls to about zero at ss_hot, but the swing row still reaches 0.79 V there, so the gain holds well past 0.6 V.
+
+## Cascode bias noise
+VBPC was not filtered, and its 0.5 uA sink alone gave a quarter of the output noise power through M4. A 2 pF MIM capacitor from VBPC to VDD took the noise at tt from 100 to 82 uV and the bias share from 41 to 12 %.
+
+## Noise bandwidth against settling
+A 0.5 pF capacitor at OUT brought the noise at ff_hot from 95 to 84 uV but made settling at ss_hot 805 ns. The column itself needs about 720 ns at ss_hot to settle PIX to 0.15 mV, so the loop has little time to spare. The hold capacitors were enlarged to 0.7 pF instead, which loads OUT by 0.2 pF while SHS is closed and keeps settling at ss_hot under 800 ns on the extracted layouts.
+
+## Wider VBP filter slows start-up
+A 30 kohm, 10 pF filter on VBP (same time constant, less kT/C) lowered the noise at ff_hot from 88.5 to 85.4 uV, but the larger capacitor made start-up at ss_hot 9.5 us against the 10 us limit. The 100 kohm, 3 pF filter was kept.
+
+## Calibration runs too long at every corner
+With the trim row at five corners, 100 calibration runs took about 110 s of CPU each on the extracted layouts, about 27 minutes on eight cores. Two thirds of the time steps sat at the edges of the analog logic clock, which reaches only the co-simulated logic. That clock is now a digital source (d_osc), and the trim run's maximum step is 20 ns instead of 5 ns. A run takes a third of the time, and the trimmed level moves by 2 uV.
+
+## Port labels on vias
+The G and PIX labels of the capacitor array were first placed over via4 patches, and Magic moved them from metal5 to via4. They now sit on the metal5 cross between units and on the PIX ring between stubs.
+
+## Guard rings of neighbouring devices overlapped
+Magic reported "This layer can't abut or partially overlap between subcells" where M3 and M4, and M2 and M1, shared one side of a guard ring. The rings are now 0.3 um apart, joined in metal1, with n-well painted over the gap between M3 and M4. Metal at the ring corners also broke mcon and metal1 spacing, and is cut to 60 % of the side with a metal1 bridge across the ring.
+
+## Latch-up spacing in the DAC array
+Magic's deck reported rule LU.3 at 110 places, because the unit array had n-taps only in a ring around it. Every row now has an n-tap under its VDD rail, except the bottom row, whose tap broke li.3 spacing to the ring and is not needed there.
+
+## Noise plots named by number
+The redrawn bias deck lost its noise figures ("no such plot named noise1") once two more operating points came before the noise runs, because ngspice numbers plots across every analysis. The deck now uses `setplot previous` and keeps the plot name in a variable.
+
+## Device probes into instance arrays
+The bias deck probed `@m.xamp.xm3_1`, which the redrawn amplifier netlists as `XM3[1]` and the extraction renames. Block and channel decks that hold a drawn leaf now read nets and port currents only, and the operating-point bench takes saturation voltages from replica devices of its own.
+
+## Feedback factor read low
+The first net-level feedback factor in amp_loop.sp read 0.156 to 0.169, because it was taken in the voltage-injection run, where the amplifier's output swings opposite to the injected node and its coupling to G counted against the factor. It is now read in the current-injection run and gives 0.190 to 0.192.
+
+## Comparator latch at its metastable point
+With CLK low both inputs of the NAND latch are high, so the latch has three DC solutions, and every operating point found the symmetric one, drawing 16 to 58 uA. A nodeset inside the comparator's schematic (Q low, QB high) now gives 0.03 nA at tt and 0.3 nA at ff_hot.
+
+## Net label on a wire crossing
+A net label placed where two wires cross joined BX to OPB in the comparator's drawing, and xschem exited with status 10. The label now sits off the crossing.
+
+## Offset deck without mismatch
+The comparator's offset deck held 30 copies in one run with its own mismatch library. Under signoff a run has mismatch only when a row or `--samples` asks for it, so all 30 copies were identical. The deck now holds one comparator, so a run is one sample, and the spread comes from `--samples 20`.
