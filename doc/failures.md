@@ -84,7 +84,10 @@ A 0.5 pF capacitor at OUT brought the noise at ff_hot from 95 to 84 uV but made 
 A 30 kohm, 10 pF filter on VBP (same time constant, less kT/C) lowered the noise at ff_hot from 88.5 to 85.4 uV, but the larger capacitor made start-up at ss_hot 9.5 us against the 10 us limit. The 100 kohm, 3 pF filter was kept.
 
 ## Calibration runs too long at every corner
-With the trim row at five corners, 100 calibration runs took about 110 s of CPU each on the extracted layouts, about 27 minutes on eight cores. Two thirds of the time steps sat at the edges of the analog logic clock, which reaches only the co-simulated logic. That clock is now a digital source (d_osc), and the trim run's maximum step is 20 ns instead of 5 ns. A run takes a third of the time, and the trimmed level moves by 2 uV.
+With the trim row at five corners, 100 calibration runs took about 110 s of CPU each on the extracted layouts, about 27 minutes on eight cores. Two thirds of the time steps sat at the edges of the analog logic clock, which reaches only the co-simulated logic. That clock is now a digital source (d_osc), and the trimmed level is read in the first RST phase after calibration, at 28.4 us instead of 34.4 us. A run takes about half the time.
+
+## Co-simulation time reversal at a 20 ns step
+A maximum step of 20 ns made the calibration run three times faster, but 5 of 100 runs printed "time reversal" from the Icarus shim. The step into a clock event 50 ns after the comparator clock falls was rejected while the comparator recovered, after the logic had already advanced to the event. The trim run keeps its 5 ns maximum step, and 60 runs at tt, ss_hot and ff_hot showed no reversal.
 
 ## Port labels on vias
 The G and PIX labels of the capacitor array were first placed over via4 patches, and Magic moved them from metal5 to via4. They now sit on the metal5 cross between units and on the PIX ring between stubs.

@@ -13,7 +13,7 @@ The devices were sized by the gm/ID method. An ngspice sweep of nfet_01v8 and pf
 | M3_1 to M3_8 | pfet_01v8 | 4 | 4 | 1 | 1 µA each | 10.3 | 11.3 |
 | M4 | pfet_01v8 | 24 | 0.5 | 4 | 10.2 µA | 15.5 | 17.6 |
 
-The reasons for each size are written beside the device in xschem/src/kavcol_amp.txt. M1 has W·L of 20 µm² for its flicker noise, and its gate with parasitics loads G with about 0.1 pF, which keeps the feedback factor at 0.19 with 2 pF and 0.5 pF. M2 runs near 20 S/A, so its saturation voltage stays under 0.1 V at the bottom of the swing. M4 runs at 15.5 S/A at tt and falls to 13.9 S/A at ss_hot.
+The reasons for each size are written beside the device in the schematic xschem/kavcol_amp.sch. M1 has W·L of 20 µm² for its flicker noise, and its gate with parasitics loads G with about 0.1 pF, which keeps the feedback factor at 0.19 with 2 pF and 0.5 pF. M2 runs near 20 S/A, so its saturation voltage stays under 0.1 V at the bottom of the swing. M4 runs at 15.5 S/A at tt and falls to 13.9 S/A at ss_hot.
 
 ## Running the sizing
 
@@ -73,30 +73,30 @@ K keeps rising up to the end of the pfet's strong-inversion branch (about 20 S/A
 
 The reset level is the VGS of M1 at its current, 0.663 V. The output must reach 0.6 V above it, 1.263 V. The saturation voltages of M3 and M4 (2/(gm/ID), 0.177 V and 0.114 V) leave a margin of 146 mV under 1.7 V.
 
-## Results on the schematic
+## Results
 
-The block testbenches benches/blocks/amp_gain.sp and benches/blocks/amp_loop.sp simulate the schematic with its junction areas and wire-load estimates. They bias it from copies of M3, M4 and M2 with ideal currents: one M3 unit as a diode at 1 µA for VBP, an M4 copy with its source 0.3 V below VDD for VBPC, and an M2 copy with its source at 0.3 V for VBNC. The DAC is an ideal 2.2 µA into LOAD. You run them from the top of the project, for example `ngspice -b benches/blocks/amp_loop.sp`. They are written at tt, and the other corners were run from copies with the process, supply and temperature changed.
+The block decks benches/blocks/amp_gain.sp and benches/blocks/amp_loop.sp run through signoff at any corner (doc/blocks.md). amp_gain.sp biases the amplifier from copies of M3, M4 and M2 with ideal currents: one M3 unit as a diode at 1 µA for VBP, an M4 copy with its source 0.3 V below VDD for VBPC, an M2 copy with its source at 0.3 V for VBNC, and an ideal 2.2 µA into LOAD for the DAC. It steps OUT from the reset level to 0.6 V above it in 25 mV steps and prints the lowest open-loop gain. amp_loop.sp closes the gain-4 loop with the real gain capacitors, hold switches and comparator, measures the loop gain by voltage and current injection at OUT, and times a 10 mV input step to 63 %.
 
-amp_gain.sp steps OUT from the reset level to 0.6 V above it in 25 mV steps and prints the lowest open-loop gain. amp_loop.sp closes the gain-4 loop (2 pF input, 0.5 pF feedback, 0.5 pF and 50 fF on OUT), measures the loop gain with a Middlebrook voltage and current injection at OUT, and times a 10 mV input step to 63 %.
+The figures below are from `make -j3 blocks` at commit e6a0695 (doc/runs/blocks.log), on the extracted layout of the amplifier.
 
 | Corner | Reset level (V) | Lowest gain over the swing (dB) | Loop unity-gain frequency (MHz) | Phase margin (°) | Step time constant (ns) |
 |---|---|---|---|---|---|
-| tt | 0.619 | 78.2 | 6.10 | 89.2 | 27.3 |
-| ss_cold | 0.664 | 78.5 | 6.73 | 89.2 | 24.6 |
-| ss_hot | 0.602 | 76.3 | 5.36 | 89.3 | 31.1 |
-| ff_cold | 0.632 | 79.4 | 6.78 | 89.2 | 24.4 |
-| ff_hot | 0.569 | 75.3 | 5.40 | 89.3 | 30.9 |
+| tt | 0.621 | 78.4 | 4.70 | 89.8 | 34.9 |
+| ss_cold | 0.668 | 78.1 | 4.69 | 90.1 | 34.9 |
+| ss_hot | 0.604 | 76.7 | 3.75 | 90.0 | 43.9 |
+| ff_cold | 0.634 | 79.0 | 5.79 | 89.6 | 28.2 |
+| ff_hot | 0.570 | 75.3 | 4.63 | 89.6 | 35.5 |
 
-The DAC extremes were run at ss_cold, ss_hot and ff_hot only. With the DAC at code 0 or 63 (0 or 4.3 µA into LOAD) the lowest gain over the swing stays above 75 dB there, and at ss_cold the gain falls below 60 dB only about 0.7 V above the reset level.
+The 0.7 pF hold capacitors load OUT while SHS is closed, which is why the unity-gain frequency lies below the 5 MHz of the first plan. The narrower loop lowers the noise, and settling with the column still holds at ss_hot.
 
 ## Bias voltages
 
-The bias block must hold VBNC inside the window below, where M1 and M2 both keep 0.1 V above their saturation voltage with OUT at the reset level. The values were found with the copies described above.
+The bias block sets the cascode gates from replicas. VBPC comes from an M3 unit at half current, in triode, in series with a dense diode (W 0.42 µm, L 5.5 µm), so M3 keeps at least 114 mV above saturation at every corner. VBNC comes from an M1 replica at M1's current density plus a resistor's drop, and M1 and M2 keep at least 138 and 124 mV above saturation at every corner and crossing (doc/blocks.md). The values below are from the same run, from bias_channel.sp, which uses the bias block itself.
 
-| Corner | VBP (V) | VBPC (V) | VBNC (V) | VBNC window (V) |
-|---|---|---|---|---|
-| tt | 0.618 | 0.420 | 1.007 | 0.865 to 1.18 |
-| ss_cold | 0.443 | 0.221 | 1.054 | 0.90 to 1.29 |
-| ss_hot | 0.587 | 0.405 | 0.993 | 0.865 to 1.125 |
-| ff_cold | 0.667 | 0.453 | 1.019 | 0.865 to 1.22 |
-| ff_hot | 0.811 | 0.639 | 0.958 | 0.83 to 1.055 |
+| Corner | VBP (V) | VBPC (V) | VBNC (V) |
+|---|---|---|---|
+| tt | 0.618 | 0.396 | 0.980 |
+| ss_cold | 0.443 | 0.247 | 1.056 |
+| ss_hot | 0.586 | 0.297 | 1.014 |
+| ff_cold | 0.666 | 0.494 | 0.943 |
+| ff_hot | 0.810 | 0.564 | 0.897 |
