@@ -27,14 +27,21 @@ build/%.spice: xschem/%.sch xschem/%.sym
 layouts: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	@echo "magic $<"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
-# logic compiled for the co-simulation
-logic: build/kavcol_logic
-build/kavcol_logic: $(RTL)
-	@mkdir -p build
-	iverilog -g2012 -o $@ $(RTL)
+# logic compiled by Verilator for the co-simulation
+# vlnggen names its library after a .v source only, so the one it builds from the
+# SystemVerilog sources comes out as .so and is renamed. The top module comes first,
+# because Verilator takes its timescale for the modules after it.
+logic: build/kavcol_logic.so
+build/kavcol_logic.so: $(RTL)
+	@rm -rf build/vlnggen
+	@mkdir -p build/vlnggen
+	cd build/vlnggen && ngspice vlnggen ../../rtl/kavcol_logic.sv ../../rtl/kavcol_sar.sv > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	@test -s build/vlnggen/.so || { echo "vlnggen wrote no library, see build/vlnggen/vlnggen.log"; exit 1; }
+	mv build/vlnggen/.so $@
 
 # whole-channel bench at the typical corner
 channel: all

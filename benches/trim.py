@@ -76,7 +76,7 @@ vrst_in rst_in 0 pulse(0 {{supply}} 3.5u {{edge}} {{edge}} '1u-edge' 8u)
 vshr_in shr_in 0 pulse(0 {{supply}} 4.7u {{edge}} {{edge}} '1u-edge' 8u)
 vshs_in shs_in 0 pulse(0 {{supply}} 6u {{edge}} {{edge}} '1.5u-edge' 8u)
 
-.model kavcol_logic d_cosim simulation="ivlng" sim_args=["{root}/build/kavcol_logic"] delay=1n
+.model kavcol_logic d_cosim simulation="{root}/build/kavcol_logic.so" delay=1n
 xlogic vddd vss clock rstn rst_in shr_in shs_in q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr
 + shs ready kavcol_logic_io
 xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 half hr hs q

@@ -6,9 +6,10 @@
 * Bridges switch at half the supply, with explicit 100 ps delays and 1 ns edges.
 * CLK is a digital node that a bench drives from kavcol_clock, because it reaches only
 * the co-simulated logic. An analog clock's edges cost about 60 % of a calibration run
-* in breakpoints.
+* in breakpoints. The clock rises 1 ns past every 100 ns, so a reset released at
+* 1.05 us falls midway between rising edges.
 .model kavcol_clock d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=100p fall_delay=100p
++ init_phase=176.4 rise_delay=100p fall_delay=100p
 .model kavcol_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model kavcol_dac_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n

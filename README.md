@@ -63,8 +63,9 @@ make channel
 
 | Tool | Use |
 |---|---|
-| ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench, and the logic in co-simulation |
-| Icarus Verilog 13 | the logic, its testbench and its co-simulation |
+| ngspice 45 with XSPICE and d_cosim | every bench, and the logic in co-simulation |
+| Icarus Verilog 13 | the logic's testbench |
+| Verilator 5 and g++ | the logic compiled for the co-simulation (`ngspice vlnggen`) |
 | xschem | netlists of the leaves |
 | Magic, netgen and KLayout | layouts of three leaves, their extraction, LVS and DRC |
 | SKY130A PDK under `$PDK_ROOT` | device models, xschem symbols and the sky130_fd_sc_hd buffers |

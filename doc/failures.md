@@ -87,7 +87,10 @@ A 30 kohm, 10 pF filter on VBP (same time constant, less kT/C) lowered the noise
 With the trim row at five corners, 100 calibration runs took about 110 s of CPU each on the extracted layouts, about 27 minutes on eight cores. Two thirds of the time steps sat at the edges of the analog logic clock, which reaches only the co-simulated logic. That clock is now a digital source (d_osc), and the trimmed level is read in the first RST phase after calibration, at 28.4 us instead of 34.4 us. A run takes about half the time.
 
 ## Co-simulation time reversal at a 20 ns step
-A maximum step of 20 ns made the calibration run three times faster, but 5 of 100 runs printed "time reversal" from the Icarus shim. The step into a clock event 50 ns after the comparator clock falls was rejected while the comparator recovered, after the logic had already advanced to the event. The trim run keeps its 5 ns maximum step, and 60 runs at tt, ss_hot and ff_hot showed no reversal.
+A maximum step of 20 ns made the calibration run three times faster, but 5 of 100 runs printed "time reversal" from the Icarus shim. The step into a clock event 50 ns after the comparator clock falls was rejected while the comparator recovered, after the logic had already advanced to the event. The trim run keeps its 5 ns maximum step.
+
+## Co-simulation hung or dead in Icarus
+In one sign-off run a calibration sample hung at the start of its transient with both threads of the Icarus co-simulation asleep. In a clean clone, all 100 samples then ran with the logic dead (READY never rose), while the same decks passed with the logic compiled in the working tree, although the two compiled files differed only in their internal addresses. The Icarus shim runs the logic in a second thread, and its start-up depends on that thread's timing. The logic is now compiled by Verilator (`ngspice vlnggen`) into a library that runs in ngspice's own thread, which gave the same trimmed levels to within 0.4 uV and repeats from run to run. The SAR testbench still runs in Icarus.
 
 ## Port labels on vias
 The G and PIX labels of the capacitor array were first placed over via4 patches, and Magic moved them from metal5 to via4. They now sit on the metal5 cross between units and on the PIX ring between stubs.
