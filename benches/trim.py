@@ -67,7 +67,7 @@ rref vref_source vref 5k
 
 * Pixel at its reset level. The sensor runs its 8 us read cycle from 2.45 us after
 * reset release, during calibration too, so that its sampling phases fall inside the
-* trials' integrations. Calibration ends at 27.25 us, and the trimmed level is read at
+* trials' integrations. Calibration ends at 27.2 us, and the trimmed level is read at
 * the end of the RST phase that follows.
 vpix vpix 0 {{supply}}
 vfd fd 0 {{supply}}

@@ -130,7 +130,8 @@ case, its severity, the fix and the test or run that covers it.
        judged at tt alone.
      - moderate
      - The trim and trim_spread rows run 20 mismatch samples at all five corners. No
-       corner missed, so the comparator was left as it is.
+       corner missed (worst 0.345 mV at ss_hot on the extracted layouts), so the
+       comparator was left as it is.
      - Trim and trim_spread rows at five corners.
    * - C4
      - M3 kept 45 to 54 mV above saturation at the cold corners, and the VBPC replica's

@@ -208,24 +208,26 @@ dummy_gate m3 1 0
 dummy_gate m3 $m3_nf $m3_nf
 set y_vbp [gate_strap m3 2 [expr {$m3_nf - 1}] [gate_x m3 2]]
 
+# Split a device's columns into odd and even ones
+proc odd_even_columns {device} {
+    set odd {}
+    set even {}
+    for {set i 0} {$i <= [get $device nf]} {incr i} {
+        if {$i % 2} {lappend odd $i} else {lappend even $i}
+    }
+    return [list $odd $even]
+}
+
 # M4 load cascode: outer columns to LOAD, inner ones to OUT
 set m4_nf [get m4 nf]
-set load_columns {}
-set out_columns {}
-for {set i 0} {$i <= $m4_nf} {incr i} {
-    if {$i % 2} {lappend out_columns $i} else {lappend load_columns $i}
-}
+lassign [odd_even_columns m4] out_columns load_columns
 set y_load4 [strap m4 upper $load_columns {} $x_right]
 set y_out4 [strap m4 lower $out_columns]
 set y_vbpc [gate_strap m4 1 $m4_nf [column_x m4 0]]
 
 # M2 input cascode: inner columns to OUT, outer ones to X
 set m2_nf [get m2 nf]
-set out_columns {}
-set x_columns {}
-for {set i 0} {$i <= $m2_nf} {incr i} {
-    if {$i % 2} {lappend out_columns $i} else {lappend x_columns $i}
-}
+lassign [odd_even_columns m2] out_columns x_columns
 set y_out2 [strap m2 upper $out_columns {} $x_right]
 set y_x2 [strap m2 lower $x_columns]
 set y_vbnc [gate_strap m2 1 $m2_nf [column_x m2 0]]

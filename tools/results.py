@@ -78,7 +78,8 @@ def main(argv):
              "|---|---|" + "---|" * len(CORNERS)]
     for row, corners in by_row.items():
         unit = next(iter(corners.values()))[1]
-        cells = [corners.get(corner, ("", ""))[0] for corner in CORNERS]
+        cells = [f"{float(corners[corner][0]):.5g}" if corner in corners else ""
+                 for corner in CORNERS]
         lines.append(f"| {row} | {unit} | " + " | ".join(cells) + " |")
     with open(os.path.join(ROOT, "doc", "results.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -20,24 +20,24 @@ The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized
 ## Results
 
 <!-- results start -->
-From `signoff run signoff/kavcol.toml` at commit fcb7158, which ended in SIGNOFF OPEN with the rows of signoff/pending open. Every figure is from the schematic netlists with estimated wire loads, not from an extracted layout, and the noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` in the CI run of a clean clone of commit 9c8afdd, which ended in SIGNOFF OPEN with the rows of signoff/pending open. The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.59972 | V | tt | 0.59972 | 0.59972 | met on the schematic |
-| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.5995 | V | ss_cold | 0.5995 | 0.59989 | met on the schematic |
-| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.568 | us | ss_hot | 4.638 | 6.568 | met on the schematic |
-| supply current averaged over a read cycle, comparator idle | at most 60 | 18.014 | uA | tt | 18.014 | 18.014 | met on the schematic |
-| closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9963 |  | ss_cold | 3.9963 | 3.9998 | met on the schematic |
-| settling to 0.1 % of a 0.6 V output step | at most 1000 | 717.1 | ns | ss_hot | 489.5 | 717.1 | met on the schematic |
-| phase margin of the gain-4 loop | at least 55 | 100.22 | deg | ff_cold | 100.22 | 102.79 | met on the schematic |
-| phase margin of the unity-feedback reset loop | at least 55 | 84.54 | deg | ss_cold | 84.54 | 89.44 | met on the schematic |
-| output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.768 | V | ss_cold | 0.768 | 1.0146 | met on the schematic |
-| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 111.29 | uV | ff_hot | 92.92 | 111.29 | met on the schematic |
-| input-referred noise at the pixel node, rms, stretch target | at most 300 | 111.29 | uV | ff_hot | 92.92 | 111.29 | met on the schematic (stretch) |
-| trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.361 | mV | ss_cold | 9.361 | 11.763 | met on the schematic |
-| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.247 | mV | tt sample 12 | 0.001 | 0.247 | met on the schematic |
-| reset level against the reference before calibration, sigma over the samples | no limit | 1.4318 | mV | tt, sigma of 20 samples | 1.4318 | 1.4318 | measured on the schematic (stretch) |
+| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.59846 | V | tt | 0.59846 | 0.59846 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59836 | V | ff_cold | 0.59836 | 0.59854 | met on the schematic |
+| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.675 | us | ss_hot | 4.712 | 6.675 | met on the schematic |
+| supply current averaged over a read cycle, comparator idle | at most 60 | 18.083 | uA | tt | 18.083 | 18.083 | met on the schematic |
+| closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9907 |  | ss_cold | 3.9907 | 3.9921 | met on the schematic |
+| settling to 0.1 % of a 0.6 V output step | at most 1000 | 786.9 | ns | ss_hot | 525.3 | 786.9 | met on the schematic |
+| phase margin of the gain-4 loop | at least 55 | 102.01 | deg | ff_cold | 102.01 | 104.98 | met on the schematic |
+| phase margin of the unity-feedback reset loop | at least 55 | 84.56 | deg | ss_cold | 84.56 | 89.71 | met on the schematic |
+| output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.7528 | V | ss_cold | 0.7528 | 1.0106 | met on the schematic |
+| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic |
+| input-referred noise at the pixel node, rms, stretch target | at most 300 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic (stretch) |
+| trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.384 | mV | ss_cold | 9.384 | 11.767 | met on the schematic |
+| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.345 | mV | ss_hot sample 3 | 0.001 | 0.345 | met on the schematic |
+| reset level against the reference before calibration, sigma over the samples | no limit | 1.2152 | mV | tt, sigma of 20 samples | 1.2114 | 1.2303 | measured on the schematic (stretch) |
 | settled output of the real-number model against the transistors | at most 2 |  | % |  |  |  | not measured |
 | self-checking bench of the logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | logic outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -47,6 +47,27 @@ From `signoff run signoff/kavcol.toml` at commit fcb7158, which ended in SIGNOFF
 <!-- results end -->
 
 Figures at every corner are in doc/results.md. Rows that are not met or not built yet are listed in signoff/pending with their reasons, and `signoff run` prints them.
+
+The noise bench also prints the share of the output noise power that the bias block contributes (`bias_share_pct`, the power that goes away when the bias gates are shunted). From the same run:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Noise at PIX (uV rms, .noise estimate) | 77.06 | 68.06 | 79.26 | 75.70 | 88.49 |
+| Bias share of the output noise power (%) | 13.8 | 13.5 | 13.7 | 14.1 | 14.3 |
+
+The design aims at 80 uV at every corner and reaches it except at ff_hot. A larger load at OUT would lower the noise further, but settling at ss_hot, 787 ns against the 800 ns that the design keeps as its own margin, leaves no room for it (doc/failures.md, "Noise bandwidth against settling").
+
+## Layout
+
+The amplifier, the gain capacitors and the trim DAC are drawn by the Magic scripts in layout/, and `make` writes their GDS into build/layout/. Each has a configuration of its own in signoff/, which checks DRC in Magic's and KLayout's decks, LVS against the xschem netlist and one row on the block alone. The CI run above ended in SIGNOFF PASS for all three.
+
+| Cell | Size (um) | Area (um2) | Matching | Row |
+|---|---|---|---|---|
+| kavcol_amp | 45.4 x 28.1 | 1275 | M3's eight units in one row between dummies, M1's four fingers between dummies, guard rings | open-loop gain from the reset level to 0.6 V above it, at least 60 dB (worst 75.3 dB at ff_hot) |
+| kavcol_caps | 68.2 x 70.2 | 4788 | 3 x 3 common centroid, Cf at the centre, Cin's four units around it, dummies at the corners, top plates on G | Cin/Cf within 1 % of 4 (3.9908 to 3.9927) |
+| kavcol_dac | 129.6 x 108.0 | 13997 | 65 units in a 13 x 5 array, each binary group spread about the centre, a ring of 40 dummies | step error at most 0.4 LSB at every corner (worst 0.007) and over 20 mismatch samples at tt (worst 0.27) |
+
+![kavcol_amp](doc/img/kavcol_amp_layout.png) ![kavcol_caps](doc/img/kavcol_caps_layout.png) ![kavcol_dac](doc/img/kavcol_dac_layout.png)
 
 ## Using it
 

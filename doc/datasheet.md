@@ -43,7 +43,7 @@ A read cycle lasts 8 us. The CDS interval between the falling edges of SHR and S
 
 ## Calibration
 
-After rst_n is released the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches from D5 down. For each bit it closes RST and CAL for 0.5 us, so that OUT and G sit at VREF, opens RST for a 2 us integration while CAL holds G at VREF, clocks the comparator for one 100 ns cycle and keeps the bit if OUT stayed below VREF. OUT then ramps away from VREF at gm1 (Vreset - VREF) / C_OUT, which divides the comparator's offset by about 350. After the last bit HALF is turned on again, so the reset level lands within half an LSB of VREF. Calibration ends 27.2 us after reset release with READY high, CAL open and the code held.
+After rst_n is released the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches from D5 down. For each bit it closes RST and CAL for 0.5 us, so that OUT and G sit at VREF, opens RST for a 2 us integration while CAL holds G at VREF, clocks the comparator for one 100 ns cycle and keeps the bit if OUT stayed below VREF. OUT then ramps away from VREF at gm1 (Vreset - VREF) / C_OUT, which divides the comparator's offset by about 350. After the last bit HALF is turned on again, so the reset level lands within half an LSB of VREF. Calibration ends 26.2 us after reset release, with READY high, CAL open and the code held.
 
 Until READY the logic owns RST and holds SHR and SHS low, whatever the sensor drives on rst_in, shr_in and shs_in. Afterwards the three phases pass through. The replica column runs at code 32 with HALF on.
 
