@@ -193,21 +193,6 @@ ring_bridge m2 m1
 set x_left [expr {-[get m3 ring_x] - 0.085 - $port_margin}]
 set x_right [expr {[get m3 ring_x] + 0.085 + $port_margin}]
 
-# M3 load array: sources to VDD, drains to LOAD, dummy fingers at both ends
-set m3_nf [get m3 nf]
-set vdd_columns {0}
-set load_columns {}
-for {set i 1} {$i < $m3_nf} {incr i} {
-    if {$i % 2} {lappend vdd_columns $i} else {lappend load_columns $i}
-}
-lappend vdd_columns $m3_nf
-set y_vdd [strap m3 upper $vdd_columns $x_left $x_right]
-ring_ties m3 $y_vdd
-set y_load3 [strap m3 lower $load_columns]
-dummy_gate m3 1 0
-dummy_gate m3 $m3_nf $m3_nf
-set y_vbp [gate_strap m3 2 [expr {$m3_nf - 1}] [gate_x m3 2]]
-
 # Split a device's columns into odd and even ones
 proc odd_even_columns {device} {
     set odd {}
@@ -217,6 +202,23 @@ proc odd_even_columns {device} {
     }
     return [list $odd $even]
 }
+
+# Split the columns of a device with a dummy finger at each end: the outer columns and
+# the odd ones go to the supply, the inner even ones to the signal
+proc dummy_ended_columns {device} {
+    lassign [odd_even_columns $device] odd even
+    return [list [concat [lindex $even 0] $odd [lindex $even end]] [lrange $even 1 end-1]]
+}
+
+# M3 load array: sources to VDD, drains to LOAD, dummy fingers at both ends
+set m3_nf [get m3 nf]
+lassign [dummy_ended_columns m3] vdd_columns load_columns
+set y_vdd [strap m3 upper $vdd_columns $x_left $x_right]
+ring_ties m3 $y_vdd
+set y_load3 [strap m3 lower $load_columns]
+dummy_gate m3 1 0
+dummy_gate m3 $m3_nf $m3_nf
+set y_vbp [gate_strap m3 2 [expr {$m3_nf - 1}] [gate_x m3 2]]
 
 # M4 load cascode: outer columns to LOAD, inner ones to OUT
 set m4_nf [get m4 nf]
@@ -234,12 +236,7 @@ set y_vbnc [gate_strap m2 1 $m2_nf [column_x m2 0]]
 
 # M1 input device: drains to X, sources and dummy fingers to VSS
 set m1_nf [get m1 nf]
-set vss_columns {0}
-set x_columns {}
-for {set i 1} {$i < $m1_nf} {incr i} {
-    if {$i % 2} {lappend vss_columns $i} else {lappend x_columns $i}
-}
-lappend vss_columns $m1_nf
+lassign [dummy_ended_columns m1] vss_columns x_columns
 set y_x1 [strap m1 upper $x_columns]
 set y_vss [strap m1 lower $vss_columns $x_left $x_right]
 ring_ties m1 $y_vss
