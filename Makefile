@@ -7,11 +7,12 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kavcol_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/kavcol_sar.sv rtl/kavcol_logic.sv
+CONTROL_RTL := rtl/kavcol_control.sv rtl/kavcol_sar.sv rtl/kavcol_sequencer.sv
+RTL := rtl/kavcol_logic.sv $(CONTROL_RTL)
 
 export ROOT := $(CURDIR)
 
-.PHONY: all netlists logic layouts channel test unit sar signoff sizing r3 blocks clean
+.PHONY: all netlists logic layouts channel test unit sar logic_bench flow signoff sizing r3 blocks clean
 
 all: netlists logic layouts
 
@@ -39,7 +40,7 @@ logic: build/kavcol_logic.so
 build/kavcol_logic.so: $(RTL)
 	@rm -rf build/vlnggen
 	@mkdir -p build/vlnggen
-	cd build/vlnggen && ngspice vlnggen ../../rtl/kavcol_logic.sv ../../rtl/kavcol_sar.sv > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	cd build/vlnggen && ngspice vlnggen $(RTL:%=../../%) > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -s build/vlnggen/.so || { echo "vlnggen wrote no library, see build/vlnggen/vlnggen.log"; exit 1; }
 	mv build/vlnggen/.so $@
 
@@ -61,6 +62,41 @@ sar: build/kavcol_sar_tb
 build/kavcol_sar_tb: rtl/kavcol_sar.sv tb/kavcol_sar_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# reset test and testbench of the logic top in Icarus, run by signoff's logic bench
+logic_bench: build/kavcol_reset_tb build/kavcol_logic_tb
+	@echo "reset test"
+	@vvp -n build/kavcol_reset_tb > build/kavcol_reset_tb.log 2>&1; status=$$?; \
+	  cat build/kavcol_reset_tb.log; \
+	  test $$status -eq 0 || { echo "reset test: vvp exited with status $$status"; exit 1; }; \
+	  grep -Eq '^unknown_outputs = [0-9]+$$' build/kavcol_reset_tb.log || { echo "reset test: no unknown_outputs figure"; exit 1; }
+	@echo "logic testbench"
+	@vvp -n build/kavcol_logic_tb > build/kavcol_logic_tb.log 2>&1; status=$$?; \
+	  cat build/kavcol_logic_tb.log; \
+	  test $$status -eq 0 || { echo "logic testbench: vvp exited with status $$status"; exit 1; }; \
+	  grep -Eq '^failures = [0-9]+$$' build/kavcol_logic_tb.log || { echo "logic testbench: no failures figure, the run did not reach its end"; exit 1; }
+
+# The testbench comes first, so that the logic takes its timescale.
+build/kavcol_reset_tb: tb/kavcol_reset_tb.sv $(CONTROL_RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# The directed cases' offsets come from the model's reset levels, in a run of the
+# testbench's first module before the rest of it is compiled.
+build/kavcol_logic_levels.svh: tb/kavcol_logic_tb.sv model/kavcol_channel.sv
+	@mkdir -p build
+	iverilog -g2012 -DKAVCOL_LOGIC_LEVELS -s kavcol_logic_levels -o build/kavcol_logic_levels $^
+	@rm -f $@
+	@vvp -n build/kavcol_logic_levels +levels=$@.part > build/kavcol_logic_levels.log 2>&1 || { cat build/kavcol_logic_levels.log; exit 1; }
+	@test -s $@.part || { cat build/kavcol_logic_levels.log; echo "logic testbench: no directed levels written"; exit 1; }
+	@mv $@.part $@
+
+build/kavcol_logic_tb: tb/kavcol_logic_tb.sv $(CONTROL_RTL) model/kavcol_channel.sv build/kavcol_logic_levels.svh
+	iverilog -g2012 -I build -s kavcol_logic_tb -o $@ $(filter %.sv,$^)
+
+# logic through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/flow.sh
 
 signoff: all
 	@for config in $(CONFIGS); do \
@@ -102,3 +138,36 @@ build/blocks/%.log: FORCE
 	done
 
 FORCE:
+
+# Records on the real-number model at the five corners, outside CI
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RECORD_PARAMETERS := $(RECORD_CORNERS:%=build/records/%/kavcol_model_parameters.svh)
+RECORD_SOURCES := tools/records.py tb/kavcol_record_tb.sv model/kavcol_channel.sv $(CONTROL_RTL)
+
+.PHONY: records record_parameters record_trim record_linearity record_ibias
+
+records: record_trim record_linearity record_ibias
+
+record_parameters: $(RECORD_PARAMETERS)
+
+record_trim: $(RECORD_PARAMETERS) $(RECORD_SOURCES)
+	$(PYTHON) tools/records.py trim $(RECORD_CORNERS)
+
+record_linearity: $(RECORD_PARAMETERS) $(RECORD_SOURCES)
+	$(PYTHON) tools/records.py linearity $(RECORD_CORNERS)
+
+record_ibias: $(RECORD_PARAMETERS) $(RECORD_SOURCES)
+	$(PYTHON) tools/records.py ibias $(RECORD_CORNERS)
+
+# Take the parameters at one corner from the model bench and keep them with the records.
+# The bench runs with a run folder of its own, because signoff empties a bench's default
+# folder at the start of every run, whatever the corner.
+build/records/%/kavcol_model_parameters.svh: $(NETLISTS) $(LAYOUTS) spice/kavcol_channel.spice benches/model.py benches/read.inc model/kavcol_channel.sv model/kavcol_read_tb.sv
+	@mkdir -p build/records/$*
+	@rm -f $@
+	@echo "records: model bench at $*"
+	@signoff sim signoff/kavcol.toml model --corner $* --out build/records/$*/signoff > build/records/$*/model.log 2>&1; status=$$?; \
+	  cat build/records/$*/model.log; \
+	  test $$status -eq 0 || { echo "records: model bench at $* exited with status $$status"; exit 1; }
+	@grep -q 'at $*\.$$' build/records/$*/signoff/spec/model/$*/kavcol_model_parameters.svh || { echo "records: no parameters for $* from the model bench"; exit 1; }
+	cp build/records/$*/signoff/spec/model/$*/kavcol_model_parameters.svh $@

@@ -224,6 +224,10 @@ def bench_channel(folder):
     print(f"supply_ua = {-supply * 1e6:.3f}")
     if pix_step < PIX_STEP_MIN:
         raise MeasureError(f"PIX moved {pix_step * 1e3:.1f} mV, less than 150 mV")
+    tx_high = scalar(values, "tx_high_at_step")
+    print(f"tx_high_at_step = {tx_high:.0f}")
+    if tx_high != 1:
+        raise MeasureError("the pixel stepped outside the read's TX window")
     cds = scalar(values, "hs_held") - scalar(values, "hr_held")
     print(f"cds_v = {cds * PIX_STEP_MIN / pix_step:.5f}")
 

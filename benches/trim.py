@@ -3,8 +3,8 @@
 
 Runs two decks for one corner and mismatch sample: the mismatch-free reset level at
 code 32 with HALF on, which is the reference, then the sample itself from power-up
-through calibration by the logic, with the sensor's read cycle running. Prints
-error_mv and untrimmed_mv.
+through calibration by the logic and into the first RST phase of its read cycle.
+Prints error_mv and untrimmed_mv.
 """
 import os
 import subprocess
@@ -65,20 +65,15 @@ ribias ibias_pin 0 100meg
 vref vref_source 0 {reference}
 rref vref_source vref 5k
 
-* Pixel at its reset level. The sensor runs its 8 us read cycle from 2.45 us after
-* reset release, during calibration too, so that its sampling phases fall inside the
-* trials' integrations. Calibration ends at 27.2 us, and the trimmed level is read at
-* the end of the RST phase that follows.
+* Pixel at its reset level. Calibration ends at 27.4 us, the logic's first read closes
+* RST from 27.5 to 28.5 us, and the trimmed level is read at the end of that phase.
 vpix vpix 0 {{supply}}
 vfd fd 0 {{supply}}
 xpixel vpix vss fd pix kavcol_pixel
-vrst_in rst_in 0 pulse(0 {{supply}} 3.5u {{edge}} {{edge}} '1u-edge' 8u)
-vshr_in shr_in 0 pulse(0 {{supply}} 4.7u {{edge}} {{edge}} '1u-edge' 8u)
-vshs_in shs_in 0 pulse(0 {{supply}} 6u {{edge}} {{edge}} '1.5u-edge' 8u)
 
 .model kavcol_logic d_cosim simulation="{root}/build/kavcol_logic.so" delay=1n
-xlogic vddd vss clock rstn rst_in shr_in shs_in q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr
-+ shs ready kavcol_logic_io
+xlogic vddd vss clock rstn q d0 d1 d2 d3 d4 d5 half cal cmpclk rst shr shs tx ready
++ kavcol_logic_io
 xchannel vdd vss pix ibias_pin vref rst cal shr shs cmpclk d0 d1 d2 d3 d4 d5 half hr hs q
 + kavcol_channel
 cadc_r hr vss 50f
@@ -88,7 +83,7 @@ cadc_s hs vss 50f
 .control
 set num_threads=1
 tran 5n 28.5u 0 5n
-meas tran untrimmed find v(xchannel.g) at=10.95u
+meas tran untrimmed find v(xchannel.g) at=11.15u
 meas tran trimmed find v(xchannel.g) at=28.4u
 meas tran ready_level find v(ready) at=28.4u
 echo "untrimmed = $&untrimmed" > sample.txt

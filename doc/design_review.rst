@@ -26,7 +26,14 @@ case, its severity, the fix and the test or run that covers it.
        column runs at code 32 with HALF on.
      - SAR testbench (``make sar``): balance points at n + 0.3 and n + 0.7 return n
        and n + 1 within half an LSB, for nine values of n in both orders, and HALF is
-       checked at every comparator clock. Trim row over 20 samples.
+       checked at every comparator clock. Trim row over 20 samples. The logic bench
+       runs the logic around the model: the same directed cases for ten values of n
+       and 200 mismatch seeds. HALF adds 0.52 to 0.53 of a unit (model bench
+       ``half_units`` at the five corners), not exactly half a step, so the last
+       decision threshold lies up to about 13 uV from the midpoint, and 3 of the 200
+       seeds end one code above the nearest level, by 1.2 to 12.7 uV past the
+       midpoint. The bench counts these as half-step cases and fails any code on the
+       wrong side of its own threshold.
    * - R2
      - Trim span under 8 mV upward at the cold corners, because gm1 grows with the
        added current and with cold.
@@ -53,7 +60,20 @@ case, its severity, the fix and the test or run that covers it.
        Cf slip goes into the layout script.
      - The planted fault ``large_feedback_unit`` draws the centre Cf unit 20 % large in
        the layout script and must fail the gain row through extraction. The
-       model-moving circuit fault waits for the model and is on the pending list.
+       model-moving circuit fault ``short_vbnc_resistor`` draws the VBNC generator's
+       resistor in the bias schematic at a tenth of its length, so M1 leaves
+       saturation, the open-loop gain that the model takes falls, and the gain row
+       fails (1.95 at tt, 2.90 at ss_cold, 1.14 at ff_hot in ``signoff sim ... step``).
+       On a copy with this fault, the model bench at tt measured the reset level at
+       code 32 with HALF on at 0.875 V instead of 0.622 V and 11.3 mV per code instead
+       of 0.37 mV, then stopped with an error, because OUT rose only 1.9 mV for a
+       10 mV fall of PIX.
+       A VBNC replica at the wrong current density was tried first and is not caught
+       by any row, because M1 and M2 keep their margins: with the replica's mirror at
+       twice or half its width, node X moved from 0.24 V to 0.47 V or 0.12 V at
+       ff_hot and the gain stayed within 0.25 % of 3.992 at tt, ss_cold and ff_hot.
+       With the replica 10 times too dense (L 10 um), VBNC rose 140 mV at ff_hot and
+       the swing and gain rows moved by under 0.1 %.
    * - R5
      - A 250 mV ramp never reaches the 3.88 gain point at the fast corners.
      - moderate
@@ -91,9 +111,11 @@ case, its severity, the fix and the test or run that covers it.
        output READY tells the sensor when it may read and step the pixel.
      - The SAR testbench toggles the read inputs at random and counts a failure for any
        SHR or SHS pulse before READY; the planted fault ``read_phases_during_calibration``
-       removes the gating and must fail it. The channel and trim benches run the
-       sensor's read cycle during calibration. With the gating removed from a copy of
-       the logic, the trim bench at tt still met its row (worst of 20 samples 0.307 mV
+       removes the gating and must fail it. The read cycle now comes from the logic's
+       own sequencer, which starts after READY, and the SAR keeps its gate behind it.
+       The logic bench checks that no SHR, SHS or TX comes before READY. With the
+       gating removed from a copy of the logic (when the sensor still drove the
+       phases), the trim bench at tt still met its row (worst of 20 samples 0.307 mV
        against 0.247 mV with the gating), so the trim row alone does not catch this
        fault.
    * - S2
@@ -158,3 +180,13 @@ case, its severity, the fix and the test or run that covers it.
      - A nodeset on the latch (Q low, QB high) inside the comparator's schematic.
      - The operating-point bench prints the comparator's idle current from a
        transient.
+   * - L1
+     - The SAR decoded HALF, CAL, CMPCLK and RST combinationally from a binary state
+       register. The step from TRIAL_RESET (001) to TRIAL_INTEGRATE (010) can pass
+       through 011 or 000 in the routed netlist, so a glitch could clock the
+       comparator or open CAL for a moment. Found by reading the flow's netlist.
+     - moderate
+     - Every output of the SAR and the sequencer comes from a flop, decoded from the
+       next state, so the timing of every phase is unchanged.
+     - SAR testbench and the logic bench at the same cycle counts as before; the
+       reset test.

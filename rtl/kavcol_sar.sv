@@ -32,78 +32,105 @@ module kavcol_sar #(
   } state_t;
 
   state_t     state;
+  state_t     next_state;
   logic [6:0] count;
+  logic [6:0] next_count;
   logic [5:0] code;
+  logic [5:0] next_code;
   logic [5:0] trial_bit;
+  logic [5:0] next_trial_bit;
+  logic       hold_reset, calibrating, comparing, trimmed;
 
   // search sequence
+  always_comb begin
+    next_state     = state;
+    next_count     = count;
+    next_code      = code;
+    next_trial_bit = trial_bit;
+    case (state)
+      POWER_UP: begin
+        if (count == 7'(WAIT_CYCLES - 1)) begin
+          next_state = TRIAL_RESET;
+          next_count = '0;
+          next_code  = trial_bit;
+        end else begin
+          next_count = count + 7'd1;
+        end
+      end
+
+      TRIAL_RESET: begin
+        if (count == 7'(RESET_CYCLES - 1)) begin
+          next_state = TRIAL_INTEGRATE;
+          next_count = '0;
+        end else begin
+          next_count = count + 7'd1;
+        end
+      end
+
+      TRIAL_INTEGRATE: begin
+        if (count == 7'(INTEGRATE_CYCLES - 1)) begin
+          next_state = TRIAL_COMPARE;
+          next_count = '0;
+        end else begin
+          next_count = count + 7'd1;
+        end
+      end
+
+      TRIAL_COMPARE: next_state = TRIAL_DECIDE;
+
+      // Drop the trial bit if OUT rose above VREF: the reset level at this code is
+      // then above the reference.
+      TRIAL_DECIDE: begin
+        if (trial_bit == 6'b000001) begin
+          next_state = DONE;
+          if (q) next_code = code & ~trial_bit;
+        end else begin
+          next_state     = TRIAL_RESET;
+          next_trial_bit = trial_bit >> 1;
+          next_code      = (q ? (code & ~trial_bit) : code) | (trial_bit >> 1);
+        end
+      end
+
+      default: next_state = DONE;
+    endcase
+  end
+
+  // Decode the next state into flops, so that the switches and the comparator clock
+  // change only on clock edges and never see a decoder glitch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= POWER_UP;
-      count     <= '0;
-      code      <= 6'(MID_CODE);
-      trial_bit <= 6'b100000;
+      state       <= POWER_UP;
+      count       <= '0;
+      code        <= 6'(MID_CODE);
+      trial_bit   <= 6'b100000;
+      hold_reset  <= 1'b1;
+      calibrating <= 1'b0;
+      comparing    <= 1'b0;
+      trimmed     <= 1'b0;
     end else begin
-      case (state)
-        POWER_UP: begin
-          if (count == 7'(WAIT_CYCLES - 1)) begin
-            state <= TRIAL_RESET;
-            count <= '0;
-            code  <= trial_bit;
-          end else begin
-            count <= count + 7'd1;
-          end
-        end
-
-        TRIAL_RESET: begin
-          if (count == 7'(RESET_CYCLES - 1)) begin
-            state <= TRIAL_INTEGRATE;
-            count <= '0;
-          end else begin
-            count <= count + 7'd1;
-          end
-        end
-
-        TRIAL_INTEGRATE: begin
-          if (count == 7'(INTEGRATE_CYCLES - 1)) begin
-            state <= TRIAL_COMPARE;
-            count <= '0;
-          end else begin
-            count <= count + 7'd1;
-          end
-        end
-
-        TRIAL_COMPARE: state <= TRIAL_DECIDE;
-
-        // Drop the trial bit if OUT rose above VREF: the reset level at this code is
-        // then above the reference.
-        TRIAL_DECIDE: begin
-          if (trial_bit == 6'b000001) begin
-            state <= DONE;
-            if (q) code <= code & ~trial_bit;
-          end else begin
-            state     <= TRIAL_RESET;
-            trial_bit <= trial_bit >> 1;
-            code      <= (q ? (code & ~trial_bit) : code) | (trial_bit >> 1);
-          end
-        end
-
-        default: state <= DONE;
-      endcase
+      state       <= next_state;
+      count       <= next_count;
+      code        <= next_code;
+      trial_bit   <= next_trial_bit;
+      hold_reset  <= (next_state == POWER_UP) || (next_state == TRIAL_RESET);
+      calibrating <= (next_state != POWER_UP) && (next_state != DONE);
+      comparing    <= next_state == TRIAL_COMPARE;
+      trimmed     <= next_state == DONE;
     end
   end
 
   // outputs
+  // The read phases come from registers too, and are low until READY, so the
+  // selection below switches only between quiet inputs.
   always_comb begin
     d      = code;
-    half   = (state == POWER_UP) || (state == DONE);
-    cal    = (state != POWER_UP) && (state != DONE);
-    cmpclk = (state == TRIAL_COMPARE);
-    ready  = (state == DONE);
-    rst    = (state == DONE) ? rst_in
-             : (state == POWER_UP) || (state == TRIAL_RESET);
-    shr    = ready && shr_in;
-    shs    = ready && shs_in;
+    half   = !calibrating;
+    cal    = calibrating;
+    cmpclk = comparing;
+    ready  = trimmed;
+    rst    = trimmed ? rst_in : hold_reset;
+    shr    = trimmed && shr_in;
+    shs    = trimmed && shs_in;
   end
 
 endmodule

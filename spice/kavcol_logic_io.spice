@@ -14,17 +14,18 @@
 .model kavcol_dac_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n
 
-.subckt kavcol_logic_io VDDD VSS CLK RSTN RSTIN SHRIN SHSIN Q
-+ D0 D1 D2 D3 D4 D5 HALF CAL CMPCLK RST SHR SHS READY
+.subckt kavcol_logic_io VDDD VSS CLK RSTN Q
++ D0 D1 D2 D3 D4 D5 HALF CAL CMPCLK RST SHR SHS TX READY
 
 * analog to logic
-abridge_in [RSTN Q RSTIN SHRIN SHSIN] [rstn_d q_d rstin_d shrin_d shsin_d] kavcol_adc
-alogic [CLK rstn_d q_d rstin_d shrin_d shsin_d]
-+ [d5_d d4_d d3_d d2_d d1_d d0_d half_d cal_d cmpclk_d rst_d shr_d shs_d ready_d] kavcol_logic
+abridge_in [RSTN Q] [rstn_d q_d] kavcol_adc
+alogic [CLK rstn_d q_d]
++ [d5_d d4_d d3_d d2_d d1_d d0_d half_d cal_d cmpclk_d rst_d shr_d shs_d tx_d ready_d] kavcol_logic
 
 * logic to kit buffers
-abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d cal_d cmpclk_d rst_d shr_d shs_d ready_d]
-+ [d5_a d4_a d3_a d2_a d1_a d0_a half_a cal_a cmpclk_a rst_a shr_a shs_a ready_a] kavcol_dac_bridge
+abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d cal_d cmpclk_d rst_d shr_d shs_d tx_d ready_d]
++ [d5_a d4_a d3_a d2_a d1_a d0_a half_a cal_a cmpclk_a rst_a shr_a shs_a tx_a ready_a]
++ kavcol_dac_bridge
 xbuf_d5 d5_a VSS VSS VDDD VDDD D5 sky130_fd_sc_hd__buf_2
 xbuf_d4 d4_a VSS VSS VDDD VDDD D4 sky130_fd_sc_hd__buf_2
 xbuf_d3 d3_a VSS VSS VDDD VDDD D3 sky130_fd_sc_hd__buf_2
@@ -37,6 +38,7 @@ xbuf_cmpclk cmpclk_a VSS VSS VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
 xbuf_rst rst_a VSS VSS VDDD VDDD RST sky130_fd_sc_hd__buf_2
 xbuf_shr shr_a VSS VSS VDDD VDDD SHR sky130_fd_sc_hd__buf_2
 xbuf_shs shs_a VSS VSS VDDD VDDD SHS sky130_fd_sc_hd__buf_2
+xbuf_tx tx_a VSS VSS VDDD VDDD TX sky130_fd_sc_hd__buf_2
 xbuf_ready ready_a VSS VSS VDDD VDDD READY sky130_fd_sc_hd__buf_2
 
 .ends

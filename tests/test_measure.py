@@ -164,5 +164,38 @@ def test_step_bench_refuses_a_small_pixel_step(tmp_path):
     assert "gain" not in result.stdout
 
 
+def write_channel_case(folder, tx_high):
+    """A channel run: G settles with a 1 us time constant, 18 uA drawn over the first read."""
+    rows = ["time g supply_current out hold_reset hold_signal"]
+    for k in range(3541):
+        t = k * 10e-9
+        current = -18e-6 if 27.30e-6 <= t <= 35.31e-6 else -36e-6
+        rows.append(f"{t:.6e} {0.6 * (1 - math.exp(-t / 1e-6)):.9e} {current:.6e} 0.6 0.6 1.2")
+    (folder / "channel.dat").write_text("\n".join(rows) + "\n")
+    (folder / "channel.txt").write_text(
+        f"code = 32\nready = 1.8\ntx_high_at_step = {tx_high}\npix_before = 0.889\n"
+        "pix_after = 0.739\nhr_held = 0.620\nhs_held = 1.220\nvref = 0.622\n"
+        "t_supply = 0\nt_wait_end = 10.95e-6\nt_read = 27.303e-6\n")
+
+
+def test_channel_bench_prints_its_figures(tmp_path):
+    write_channel_case(tmp_path, 1)
+    result = run_bench("channel", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["cds_v"]) == pytest.approx(0.600, rel=1e-4)
+    assert float(figures["supply_ua"]) == pytest.approx(18.0, rel=1e-4)
+    assert float(figures["startup_us"]) == pytest.approx(math.log(600), rel=0.01)
+    assert figures["tx_high_at_step"] == "1"
+
+
+def test_channel_bench_refuses_a_step_outside_tx(tmp_path):
+    write_channel_case(tmp_path, 0)
+    result = run_bench("channel", str(tmp_path))
+    assert result.returncode != 0
+    assert "cds_v" not in result.stdout
+    assert "TX" in result.stderr
+
+
 def test_unknown_bench_fails():
     assert run_bench("nosuch", CASES).returncode != 0

@@ -8,14 +8,14 @@ kavcol is a column readout channel for CMOS image sensors in SKY130, offered as 
        │          G ──[RST]──────────────┤
    pixel column   ├──[CAL]── VREF        │
                   │                      │
-                  └── kavcol_amp ────────┴── OUT ──[SHR]── HR ═ CR 0.5 pF ─→ ADC
-                      ▲ LOAD                     ├─[SHS]── HS ═ CS 0.5 pF ─→ ADC
+                  └── kavcol_amp ────────┴── OUT ──[SHR]── HR ═ CR 0.7 pF ─→ ADC
+                      ▲ LOAD                     ├─[SHS]── HS ═ CS 0.7 pF ─→ ADC
               kavcol_dac ◄── D[5:0] HALF         └──► kavcol_cmp ◄── VREF
               kavcol_bias ◄── IBIAS                        │ Q
-                                                 trim search logic (rtl/)
+                                                 trim search and read sequencer (rtl/)
 ```
 
-The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized by the gm/ID method (doc/sizing.md). During calibration it runs open loop as the comparator's integrating preamplifier, and a successive-approximation search in SystemVerilog sets the trim code. The datasheet (doc/datasheet.md) gives the ports, the timing and the operation.
+The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized by the gm/ID method (doc/sizing.md). During calibration it runs open loop as the comparator's integrating preamplifier, and a successive-approximation search in SystemVerilog sets the trim code. The same logic then runs the read cycle. A real-number SystemVerilog model of the channel (model/) serves testbenches of the logic and the column, and takes its parameters from block simulations at any corner. The datasheet (doc/datasheet.md) gives the ports, the timing and the operation.
 
 ## Results
 
@@ -69,6 +69,12 @@ The amplifier, the gain capacitors and the trim DAC are drawn by the Magic scrip
 
 ![kavcol_amp](doc/img/kavcol_amp_layout.png) ![kavcol_caps](doc/img/kavcol_caps_layout.png) ![kavcol_dac](doc/img/kavcol_dac_layout.png)
 
+## Model and logic
+
+model/kavcol_channel.sv models the channel with its own ports, real for the analog nodes and logic for the controls (model/README.md). The model bench (`signoff sim signoff/kavcol.toml model --corner tt`) takes the model's parameters from block simulations at the corner, runs one read of a 150 mV pixel step in the model and on the transistors, and prints the difference of the held outputs as `error_pct`.
+
+The logic's top is kavcol_control (rtl/): the trim search, the read sequencer and a two-flop release of the power-on reset. Its bench `logic` runs two Icarus testbenches. The reset test counts every output still unknown after reset, and the self-checking bench tb/kavcol_logic_tb.sv runs the logic around the model through calibration and two reads, for directed balance points and 200 mismatch seeds, and prints its failed checks. flow/flow.sh takes the same logic through the stock OpenROAD flow on sky130hd, with the slow and fast corners and a 5 % derate, and prints routing violations and the worst setup and hold slack.
+
 ## Using it
 
 You build the netlists and the logic, then run the whole channel at the typical corner, with
@@ -78,14 +84,15 @@ make
 make channel
 ```
 
-`make channel` simulates power-up, the calibration through the co-simulated logic and one read of a 150 mV pixel step, and prints the held CDS output (`cds_v`), the start-up time and the supply current. `make test` runs the project's own tests and then `signoff run` on every configuration in signoff/. `make` also draws the three laid-out leaves into build/layout/ from their Magic scripts. Further targets, outside CI: `make sizing` (the gm/ID sweep and the load choice), `make r3` (the RST gate-level sensitivity of the loop and noise benches) and `make blocks` (every block deck and the operating-point bench at the five corners and the crossings of the supply, temperature and passive ranges, recorded in doc/runs/blocks.log).
+`make channel` simulates power-up, the calibration through the co-simulated logic and one read of a 150 mV pixel step, and prints the held CDS output (`cds_v`), the start-up time and the supply current. `make test` runs the project's own tests and then `signoff run` on every configuration in signoff/. `make` also draws the three laid-out leaves into build/layout/ from their Magic scripts. Further targets, outside CI: `make sizing` (the gm/ID sweep and the load choice), `make r3` (the RST gate-level sensitivity of the loop and noise benches) `make records` (trim over 1,000 seeds, linearity and the tolerated IBIAS mismatch, on the model at the five corners, recorded in doc/runs/), `make flow` (the flow alone, in build/flow) and `make blocks` (every block deck and the operating-point bench at the five corners and the crossings of the supply, temperature and passive ranges, recorded in doc/runs/blocks.log).
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every bench, and the logic in co-simulation |
-| Icarus Verilog 13 | the logic's testbench |
+| Icarus Verilog 13 | the logic's testbenches, the reset test and the model |
+| OpenROAD-flow-scripts with Yosys and OpenROAD, `$FLOW_HOME` | the logic's stock flow on sky130hd |
 | Verilator 5 and g++ | the logic compiled for the co-simulation (`ngspice vlnggen`) |
 | xschem | netlists of the leaves |
 | Magic, netgen and KLayout | layouts of three leaves, their extraction, LVS and DRC |
@@ -102,7 +109,9 @@ make channel
 | xschem | the six leaves, drawn by hand, with their symbols |
 | layout | Magic scripts that draw the amplifier, the gain capacitors and the trim DAC |
 | spice | the channel composition and the logic interface, written by hand |
-| rtl, tb | the trim search logic and its testbench |
+| rtl, tb | the trim search, the read sequencer and their testbenches |
+| model | the real-number model of the channel and its read testbench |
+| flow | the flow script, its design configuration and constraints |
 | benches | the bench decks, the pixel model and the figure scripts |
 | sizing | the gm/ID sweep and the load choice |
 | signoff | the channel's configuration, the locked limits, the pending list and one configuration for each laid-out leaf |

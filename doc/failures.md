@@ -118,3 +118,21 @@ A net label placed where two wires cross joined BX to OPB in the comparator's dr
 
 ## Offset deck without mismatch
 The comparator's offset deck held 30 copies in one run with its own mismatch library. Under signoff a run has mismatch only when a row or `--samples` asks for it, so all 30 copies were identical. The deck now holds one comparator, so a run is one sample, and the spread comes from `--samples 20`.
+
+## VBNC replica slip not caught
+A VBNC replica at the wrong current density was meant to be the planted circuit fault that moves the model. With the replica's mirror at twice or half its width, or the replica ten times too dense, node X moved between 0.12 and 0.47 V at ff_hot, yet the gain stayed within 0.25 % of 3.992 and the swing moved under 0.1 %, because M1 and M2 keep wide margins. The planted fault draws the VBNC generator's resistor at a tenth of its length instead, which takes M1 out of saturation and fails the gain row at every corner (design review, R4).
+
+## SAR outputs decoded from a binary state
+The routed netlist kept the SAR's three-bit binary state, and HALF, CAL, CMPCLK and RST were decoded from it combinationally, so the step from 001 to 010 could pass through 011 and clock the comparator for a moment. Each output is now a flop loaded from the decoded next state, which keeps every phase on the same clock edge as before.
+
+## Per-corner slack in the stock flow
+`report_worst_slack` takes no corner in this OpenROAD, and the flow's metrics give only the worst over all corners. A final-report hook (flow/corner_slack.tcl) times the paths of each corner with `find_timing_paths -corner`, and the parser checks the worst of them against the flow's own metric.
+
+## Flow log read as figures
+The flow's log holds lines of the form "name = value", which the sign-off would judge as figures. The flow script keeps the log in flow.log and prints only its progress and its three figures.
+
+## Stale stages in the flow's work folder
+The flow's make rules keep stages that are already built, so a changed source could be routed from an old netlist. The flow script clears the logs, objects, reports and results folders before each run.
+
+## Route violations not in the DRC report
+5_route_drc.rpt is empty when routing is clean, and 6_report.json holds only the finish stage's metrics. The flow script takes the DRC and antenna counts from 5_2_route.json.
