@@ -7,6 +7,7 @@ precondition fails is not printed, and the reason goes to standard error.
 """
 import math
 import os
+import subprocess
 import sys
 
 CDS_INTERVAL = 1.8e-6
@@ -19,6 +20,25 @@ class MeasureError(Exception):
 
 
 # Input files
+
+def run_deck(folder, name, text, bench, timeout):
+    """Writes a deck into the run folder and runs it in ngspice; fails on any error line."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    print(f"{bench}: running {name}", file=sys.stderr)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout,
+                                env=dict(os.environ, ROOT=root))
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    for line in open(log):
+        if line.lower().startswith("error"):
+            raise MeasureError(f"{name}: {line.strip()}, see {log}")
+
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""

@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, read_scalars, read_table, scalar, value_at  # noqa: E402
+from measure import MeasureError, column, run_deck, read_scalars, read_table, scalar, value_at  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "kavcol_channel.sv")
@@ -364,22 +364,6 @@ def error_pct(model_cds, transistor_cds):
     return abs(model_cds - transistor_cds) / abs(transistor_cds) * 100
 
 
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    print(f"model: running {name}", file=sys.stderr)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT,
-                                env=dict(os.environ, ROOT=ROOT))
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    for line in open(log):
-        if line.lower().startswith("error"):
-            raise MeasureError(f"{name}: {line.strip()}, see {log}")
-
 
 def run_model(folder, header, pix_before, pix_after, supply):
     """One read of the model in Icarus with the corner's parameters; its held outputs."""
@@ -419,9 +403,9 @@ def main():
         files = dict(header=header, netlist=netlist)
         run_deck(folder, "blocks", BLOCKS_DECK.format(
             ibias_raised=f"{IBIAS_NOMINAL + IBIAS_STEP:.6g}", ibias_step=f"{IBIAS_STEP:.6g}",
-            swing=SWING, **files))
+            swing=SWING, **files), "model", TIMEOUT)
         values = parameters(folder)
-        run_deck(folder, "read", READ_DECK.format(**files))
+        run_deck(folder, "read", READ_DECK.format(**files), "model", TIMEOUT)
         read = read_scalars(os.path.join(folder, "read.txt"))
         pix_before, pix_after = scalar(read, "pix_before"), scalar(read, "pix_after")
         model = run_model(folder, parameter_header(values, corner), pix_before, pix_after, supply)

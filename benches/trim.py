@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_scalars, scalar  # noqa: E402
+from measure import MeasureError, read_scalars, run_deck, scalar  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -101,21 +101,6 @@ def figures(reference, untrimmed, trimmed, ready, supply):
     return abs(trimmed - reference) * 1e3, (untrimmed - reference) * 1e3
 
 
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    print(f"trim: running {name}", file=sys.stderr)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    for line in open(log):
-        if line.lower().startswith("error"):
-            raise MeasureError(f"{name}: {line.strip()}, see {log}")
-
 
 def main():
     try:
@@ -127,9 +112,9 @@ def main():
         sys.exit(f"trim: {missing} is not set; run this bench through signoff")
     try:
         values = dict(header=header, netlist=netlist, root=ROOT, stdcells=STDCELLS)
-        run_deck(folder, "reference", REFERENCE_DECK.format(**values))
+        run_deck(folder, "reference", REFERENCE_DECK.format(**values), "trim", 1800)
         reference = scalar(read_scalars(os.path.join(folder, "reference.txt")), "reference")
-        run_deck(folder, "sample", SAMPLE_DECK.format(reference=reference, **values))
+        run_deck(folder, "sample", SAMPLE_DECK.format(reference=reference, **values), "trim", 1800)
         sample = read_scalars(os.path.join(folder, "sample.txt"))
         error, untrimmed = figures(reference, scalar(sample, "untrimmed"),
                                    scalar(sample, "trimmed"), scalar(sample, "ready"), supply)

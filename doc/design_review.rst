@@ -4,7 +4,7 @@ Design review
 The architecture of the channel was read for faults before any circuit was designed,
 and a second reading of the architecture and the specification found two more cases
 (S1 and S2). A review of the first cut, by reading its netlists and decks and simulating
-its schematics at the five corners, found six more (C1 to C6). Each case below was worked through against the circuit as built. The table gives the failing
+its schematics at the five corners, found six more (C1 to C6), and reading the logic and its routed netlist found two (L1 and L2). Each case below was worked through against the circuit as built. The table gives the failing
 case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -190,3 +190,15 @@ case, its severity, the fix and the test or run that covers it.
        next state, so the timing of every phase is unchanged.
      - SAR testbench and the logic bench at the same cycle counts as before; the
        reset test.
+   * - L2
+     - The power-on reset was released straight into every flop of the logic. It
+       comes with no relation to the clock, so a release near a clock edge could let
+       some flops leave reset one cycle before others and start the search in a
+       state that the sequence never reaches.
+     - moderate
+     - A two-flop release in kavcol_control, with asynchronous assertion, so that the
+       whole logic leaves reset on one clock edge. READY and the read cycle come two
+       clock periods later, and the channel and trim benches follow.
+     - The logic bench checks READY at exactly 264 clock edges after the release,
+       and the reset test counts unknown outputs after it.
+

@@ -17,7 +17,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 NETLISTS = ("The amplifier, the gain capacitors and the trim DAC are simulated from their "
             "extracted layouts (capacitance only), and the bias, CDS switches and comparator "
-            "from their schematics with estimated wire loads.")
+            "from their schematics with estimated wire loads. The model row compares the "
+            "real-number model with those transistors at each corner, the logic rows come from "
+            "Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD "
+            "flow on sky130hd.")
 
 
 def figures_by_corner(records):

@@ -20,14 +20,14 @@ The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized
 ## Results
 
 <!-- results start -->
-From `signoff run signoff/kavcol.toml` in the CI run of a clean clone of commit 9c8afdd, which ended in SIGNOFF OPEN with the rows of signoff/pending open. The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. The noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.59846 | V | tt | 0.59846 | 0.59846 | met on the schematic |
-| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59836 | V | ff_cold | 0.59836 | 0.59854 | met on the schematic |
-| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.675 | us | ss_hot | 4.712 | 6.675 | met on the schematic |
-| supply current averaged over a read cycle, comparator idle | at most 60 | 18.083 | uA | tt | 18.083 | 18.083 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.5983 | V | tt | 0.5983 | 0.5983 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59821 | V | ff_hot | 0.59821 | 0.59841 | met on the schematic |
+| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.677 | us | ss_hot | 4.712 | 6.677 | met on the schematic |
+| supply current averaged over a read cycle, comparator idle | at most 60 | 18.089 | uA | tt | 18.089 | 18.089 | met on the schematic |
 | closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9907 |  | ss_cold | 3.9907 | 3.9921 | met on the schematic |
 | settling to 0.1 % of a 0.6 V output step | at most 1000 | 786.9 | ns | ss_hot | 525.3 | 786.9 | met on the schematic |
 | phase margin of the gain-4 loop | at least 55 | 102.01 | deg | ff_cold | 102.01 | 104.98 | met on the schematic |
@@ -36,14 +36,14 @@ From `signoff run signoff/kavcol.toml` in the CI run of a clean clone of commit 
 | input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic |
 | input-referred noise at the pixel node, rms, stretch target | at most 300 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic (stretch) |
 | trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.384 | mV | ss_cold | 9.384 | 11.767 | met on the schematic |
-| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.345 | mV | ss_hot sample 3 | 0.001 | 0.345 | met on the schematic |
-| reset level against the reference before calibration, sigma over the samples | no limit | 1.2152 | mV | tt, sigma of 20 samples | 1.2114 | 1.2303 | measured on the schematic (stretch) |
-| settled output of the real-number model against the transistors | at most 2 |  | % |  |  |  | not measured |
-| self-checking bench of the logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| logic outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.385 | mV | ff_hot sample 3 | 0 | 0.385 | met on the schematic |
+| reset level against the reference before calibration, sigma over the samples | no limit | 1.3293 | mV | tt, sigma of 20 samples | 1.325 | 1.3492 | measured on the schematic (stretch) |
+| settled output of the real-number model against the transistors | at most 2 | 0.0485 | % | ff_hot | 0.0006 | 0.0485 | met on the schematic |
+| self-checking bench of the logic around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 76.847 | ns | tt | 76.847 | 76.847 | met |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.24719 | ns | tt | 0.24719 | 0.24719 | met |
 <!-- results end -->
 
 Figures at every corner are in doc/results.md. Rows that are not met or not built yet are listed in signoff/pending with their reasons, and `signoff run` prints them.
@@ -59,7 +59,7 @@ The design aims at 80 uV at every corner and reaches it except at ff_hot. A larg
 
 ## Layout
 
-The amplifier, the gain capacitors and the trim DAC are drawn by the Magic scripts in layout/, and `make` writes their GDS into build/layout/. Each has a configuration of its own in signoff/, which checks DRC in Magic's and KLayout's decks, LVS against the xschem netlist and one row on the block alone. The CI run above ended in SIGNOFF PASS for all three.
+The amplifier, the gain capacitors and the trim DAC are drawn by the Magic scripts in layout/, and `make` writes their GDS into build/layout/. Each has a configuration of its own in signoff/, which checks DRC in Magic's and KLayout's decks, LVS against the xschem netlist and one row on the block alone. The layouts have not changed since the CI run of commit 2453a22, in which all three ended in SIGNOFF PASS.
 
 | Cell | Size (um) | Area (um2) | Matching | Row |
 |---|---|---|---|---|
