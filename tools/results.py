@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Results tables
 
-Copies the specification table of the last whole sign-off run into the README and
-writes the figures by corner into doc/results.md, naming the run.
+Copies the specification table of the last whole sign-off run into the README and the
+datasheet and writes the figures by corner into doc/results.md, naming the run.
 """
 import csv
 import os
@@ -12,6 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "build", "signoff", "kavcol", "spec")
 START, END = "<!-- results start -->", "<!-- results end -->"
+DATASHEET_START, DATASHEET_END = "<!-- datasheet results start -->", "<!-- datasheet results end -->"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -20,7 +21,8 @@ NETLISTS = ("The amplifier, the gain capacitors and the trim DAC are simulated f
             "from their schematics with estimated wire loads. The model row compares the "
             "real-number model with those transistors at each corner, the logic rows come from "
             "Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD "
-            "flow on sky130hd.")
+            "flow on sky130hd. signoff labels a transistor row \"met on the schematic\" because "
+            "part of the circuit is schematic.")
 
 
 def figures_by_corner(records):
@@ -42,6 +44,15 @@ def figures_by_corner(records):
     return by_row
 
 
+def replace_section(text, start, end, section, name):
+    """Text with the part between the start and end markers replaced by section."""
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise ValueError(f"{name} needs one {start} marker followed by one {end} marker")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return f"{head}{start}\n{section}\n{end}{tail}"
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit('usage: results.py "RUN DESCRIPTION"')
@@ -55,18 +66,18 @@ def main(argv):
     if not table.startswith("| Row |"):
         sys.exit(f"results: {table_path} is not a specification table")
 
-    # README section
-    readme_path = os.path.join(ROOT, "README.md")
-    readme = open(readme_path).read()
-    if readme.count(START) != 1 or readme.count(END) != 1:
-        sys.exit("results: README.md needs one results start and one results end marker")
-    head, rest = readme.split(START)
-    _, tail = rest.split(END)
-    section = (f"{START}\n{run} {NETLISTS} The noise figure is a .noise estimate."
-               f"\n\n{table}\n{END}")
-    with open(readme_path, "w") as handle:
-        handle.write(head + section + tail)
-    print("results: README.md updated")
+    # README and datasheet sections
+    section = f"{run} {NETLISTS} The noise figure is a .noise estimate.\n\n{table}"
+    for name, start, end in (("README.md", START, END),
+                             (os.path.join("doc", "datasheet.md"), DATASHEET_START, DATASHEET_END)):
+        path = os.path.join(ROOT, name)
+        try:
+            text = replace_section(open(path).read(), start, end, section, name)
+        except (OSError, ValueError) as error:
+            sys.exit(f"results: {error}")
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"results: {name} updated")
 
     # figures by corner
     with open(values_path) as handle:

@@ -1,79 +1,165 @@
 # kavcol datasheet
 
-kavcol reads one pixel column. The pixel's source follower drives the column line PIX, which is coupled to the amplifier's gate G by Cin (four 0.5 pF MIM units). Cf (one unit) closes the loop from OUT back to G, so the closed-loop gain is -Cin/Cf = -4. RST shorts G to OUT while the pixel shows its reset level. When RST opens, the amplifier's offset and the pixel's reset level are stored on Cin, and the pixel's signal appears at OUT multiplied by -4. SHR and SHS sample OUT onto CR (node HR) and CS (node HS), 0.7 pF each, and the column ADC converts HS - HR. The amplifier, the gain capacitors and the trim DAC are laid out (layout/), and the benches simulate their extracted netlists.
+kavcol is a self-calibrating, low-noise column readout channel for a SKY130 CMOS image sensor. It takes the source-follower output of one pixel column on PIX, performs correlated double sampling with an inverting gain of 4 (Cin 2 pF and Cf 0.5 pF, MIM), and holds the reset and signal samples on HR and HS for your column ADC, which converts HS − HR. At power-up each channel trims its own amplifier reset level to VREF, which a replica column on your chip supplies, so column-to-column mismatch does not eat the output swing. The analog channel is the SPICE composition `kavcol_channel`, and its logic, the trim search with the read sequencer, is the SystemVerilog module `kavcol_control`.
 
-![G, OUT, HR and HS through power-up, calibration and one read at tt](img/channel_tt.png)
+## Electrical characteristics
 
-## Ports
+<!-- datasheet results start -->
+From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
 
-The analog channel is the hand-written composition `kavcol_channel` (spice/kavcol_channel.spice). The trim search logic is `kavcol_sar` (rtl/kavcol_sar.sv).
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.5983 | V | tt | 0.5983 | 0.5983 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59821 | V | ff_hot | 0.59821 | 0.59841 | met on the schematic |
+| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.677 | us | ss_hot | 4.712 | 6.677 | met on the schematic |
+| supply current averaged over a read cycle, comparator idle | at most 60 | 18.089 | uA | tt | 18.089 | 18.089 | met on the schematic |
+| closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9907 |  | ss_cold | 3.9907 | 3.9921 | met on the schematic |
+| settling to 0.1 % of a 0.6 V output step | at most 1000 | 786.9 | ns | ss_hot | 525.3 | 786.9 | met on the schematic |
+| phase margin of the gain-4 loop | at least 55 | 102.01 | deg | ff_cold | 102.01 | 104.98 | met on the schematic |
+| phase margin of the unity-feedback reset loop | at least 55 | 84.56 | deg | ss_cold | 84.56 | 89.71 | met on the schematic |
+| output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.7528 | V | ss_cold | 0.7528 | 1.0106 | met on the schematic |
+| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic |
+| input-referred noise at the pixel node, rms, stretch target | at most 300 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic (stretch) |
+| trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.384 | mV | ss_cold | 9.384 | 11.767 | met on the schematic |
+| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.385 | mV | ff_hot sample 3 | 0 | 0.385 | met on the schematic |
+| reset level against the reference before calibration, sigma over the samples | no limit | 1.3293 | mV | tt, sigma of 20 samples | 1.325 | 1.3492 | measured on the schematic (stretch) |
+| settled output of the real-number model against the transistors | at most 2 | 0.0485 | % | ff_hot | 0.0006 | 0.0485 | met on the schematic |
+| self-checking bench of the logic around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 76.847 | ns | tt | 76.847 | 76.847 | met |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.24719 | ns | tt | 0.24719 | 0.24719 | met |
+<!-- datasheet results end -->
 
-| Port | Direction | Description |
+The noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The noise bench weights the output density at HS by 2(1 − cos 2πf·Δt) with Δt = 1.8 us, the CDS interval, integrates it and divides by the gain from PIX to HS. The weight counts white noise once for each sample, which includes the kT/C of both hold capacitors, and the reset switch's kT/C cancels because both samples share it.
+
+The drawn leaves are also judged alone, on their extracted layouts, in configurations of their own. In the CI run of commit 2453a22 all three ended in SIGNOFF PASS, and their layouts have not changed since:
+
+| Leaf | Figure | Result |
 |---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V |
-| PIX | input | column line from the pixel source follower |
-| IBIAS | input | bias current, 1 uA sunk from the pin by the chip's reference |
-| VREF | input | reference from the replica column, driven through its output impedance |
-| RST, CAL, SHR, SHS | input | switch controls, active high, logic levels from kit buffers |
-| CMPCLK | input | comparator clock, rising edge decides |
-| D0 to D5, HALF | input | trim code and half unit, from the logic |
-| HR, HS | output | held reset and signal samples for the column ADC |
-| Q | output | comparator decision, 1 when OUT was above VREF |
+| kavcol_amp | open-loop gain from the reset level to 0.6 V above it, at least 60 dB | worst 75.3 dB at ff_hot |
+| kavcol_caps | Cin/Cf within 1 % of 4 | 3.9908 to 3.9927 |
+| kavcol_dac | step error at most 0.4 LSB | worst 0.007 LSB at the corners, 0.27 LSB over 20 mismatch samples at tt |
 
-| Logic port | Direction | Description |
+The real-number model extends three figures beyond what CI runs on the transistors. Each comes from a record in doc/runs, made by a make target on the model with its parameters from the model bench at each corner.
+
+| Figure | Result | Record |
 |---|---|---|
-| clk | input | 10 MHz |
+| Reset level against VREF after calibration, 1000 mismatch seeds | worst 0.284 mV (ff_hot), sigma 0.098 to 0.122 mV, none over 0.6 mV, from an untrimmed sigma of 1.186 mV | Trim residual over 1000 mismatch seeds (`make record_trim`) |
+| Gain and INL over pixel steps of 0 to 150 mV | gain 3.9907 (ss_cold) to 3.9937 (ff_hot), INL at most 0.029 mV at the output, 0.005 % of full scale (ss_hot) | Linearity of the held output (`make record_linearity`) |
+| IBIAS mismatch against the replica that the trim absorbs | −22.4 % to +27.6 % without mismatch, −17.1 % to +23.5 % over seeds 1 to 20 (worst corners) | IBIAS mismatch that the trim absorbs (`make record_ibias`) |
+
+The model bench, run at each corner for these records, gives the model's held output within 0.0006 % (ss_cold) to 0.0485 % (ff_hot) of the transistors' for a 152 mV pixel step, against the specification's 2 %.
+
+## Pins
+
+The pins of `kavcol_channel` (spice/kavcol_channel.spice), in subcircuit order:
+
+| Order | Pin | Direction | Function |
+|---|---|---|---|
+| 1 | VDD | supply | 1.7 to 1.9 V |
+| 2 | VSS | supply | ground |
+| 3 | PIX | input | column line from the pixel source follower |
+| 4 | IBIAS | input | bias current, sunk from the pin |
+| 5 | VREF | input | reference level from the replica column |
+| 6 | RST | input | reset switch, G to OUT, closed when high |
+| 7 | CAL | input | calibration switch, G to VREF, closed when high |
+| 8 | SHR | input | reset sample onto HR, closed when high |
+| 9 | SHS | input | signal sample onto HS, closed when high |
+| 10 | CMPCLK | input | comparator clock, decides on the rising edge |
+| 11 to 16 | D0 to D5 | input | trim code, high steers a group of DAC units to the load |
+| 17 | HALF | input | half DAC unit, high steers it to the load |
+| 18 | HR | output | held reset sample |
+| 19 | HS | output | held signal sample |
+| 20 | Q | output | comparator decision, high when OUT was above VREF |
+
+The ports of `kavcol_control` (rtl/kavcol_control.sv), which drives every control input of the channel. In the benches each output reaches the channel through a sky130_fd_sc_hd__buf_2.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 10 MHz clock |
 | rst_n | input | power-on reset, active low |
-| q | input | comparator decision |
-| rst_in, shr_in, shs_in | input | read phases from the sensor's sequencer |
-| d[5:0], half, cal, cmpclk, rst, shr, shs | output | channel controls, each through a sky130_fd_sc_hd__buf_2 |
-| ready | output | calibration finished; the sensor must not read or step the pixel before it |
+| q | input | comparator decision, from Q |
+| d[5:0] | output | trim code, to D5 to D0 |
+| half | output | half unit, to HALF |
+| cal | output | to CAL |
+| cmpclk | output | to CMPCLK |
+| rst, shr, shs | output | read phases, to RST, SHR and SHS |
+| tx | output | transfer window for the pixel, to your pixel's transfer gate driver |
+| ready | output | high once calibration has finished |
 
-## Read cycle
+## Operating conditions
 
-A read cycle lasts 8 us. The CDS interval between the falling edges of SHR and SHS is 1.8 us.
+These are the conditions under which the figures above were simulated.
 
-| Phase | Start (us) | End (us) |
-|---|---|---|
-| RST closed, pixel shows its reset level | 0 | 1.0 |
-| SHR samples the reset level | 1.2 | 2.2 |
-| pixel step of up to 150 mV on PIX | 2.5 | |
-| SHS samples the signal level | 2.5 | 4.0 |
-| HR and HS held for the ADC | 4.0 | 8.0 |
+| Pin | Condition |
+|---|---|
+| VDD | 1.7 to 1.9 V, −20 to 85 °C |
+| VREF | the replica column's reset level at code 32 with HALF on, 0.622 V at tt and 0.572 V (ff_hot) to 0.668 V (ss_cold) over the corners, driven through up to 5 kΩ |
+| PIX | the pixel's reset level (0.889 V at tt with the benches' pixel), then a fall of 0 to 150 mV in the TX window |
+| PIX load | Cin, 2.09 pF at tt and 1.85 to 2.35 pF over the corners, plus 68 fF of bottom plate and wiring to ground |
+| IBIAS | 1 uA sunk from the pin, within ±14 % of the replica's IBIAS |
+| Column | a source follower (nfet_01v8, W 1 um, L 0.5 um) with a 4 uA column bias and 1.5 pF of column line, for which the settling figure holds |
+| HR, HS | 50 fF each of ADC input, beside the 0.7 pF hold capacitors |
+| clk | 10 MHz |
+
+VREF levels and Cin are the model bench's reset_level_v and cin_pf at each corner, from the runs of the records above. The ±14 % for IBIAS is derived from two records. Without mismatch the trim absorbs −22.4 % to +27.6 % at the worst corners (IBIAS mismatch that the trim absorbs), and the largest untrimmed offset over 1000 seeds, 3.7 mV (Trim residual over 1000 mismatch seeds), takes up to 8.5 % of IBIAS of that range at ff_cold, where the reset level moves least with IBIAS. The bottom-plate capacitance is from the extraction of kavcol_caps. A larger column line or a smaller column bias slows the pixel's step, and the settling figure then no longer holds. Steps beyond 150 mV keep the gain within 3 % up to the swing figure, 0.7528 V above the reset level at ss_cold, which is a step of about 188 mV.
+
+## Read timing
+
+Once READY is high, `kavcol_control` runs the read cycle continuously, starting one clock after READY. A cycle lasts 80 clocks (8 us), and every phase changes on a rising clock edge. Your pixel must transfer its charge inside the TX window, so that PIX has settled before SHS opens.
+
+| Phase | Clocks | Start (us) | End (us) |
+|---|---|---|---|
+| RST closed, the pixel shows its reset level | 0 to 9 | 0 | 1.0 |
+| SHR samples the reset level | 12 to 21 | 1.2 | 2.2 |
+| TX, the pixel transfers its charge | 23 | 2.3 | 2.4 |
+| SHS samples the signal level | 25 to 39 | 2.5 | 4.0 |
+| HR and HS held for the ADC | 40 to 79 | 4.0 | 8.0 |
+
+The CDS interval between the falling edges of SHR and SHS is 1.8 us.
 
 ## Calibration
 
-After rst_n is released the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches from D5 down. For each bit it closes RST and CAL for 0.5 us, so that OUT and G sit at VREF, opens RST for a 2 us integration while CAL holds G at VREF, clocks the comparator for one 100 ns cycle and keeps the bit if OUT stayed below VREF. OUT then ramps away from VREF at gm1 (Vreset - VREF) / C_OUT, which divides the comparator's offset by about 350. After the last bit HALF is turned on again, so the reset level lands within half an LSB of VREF. Calibration ends 26.2 us after reset release, with READY high, CAL open and the code held.
+After you release rst_n, the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches the code from D5 down. For each bit it closes RST and CAL for 0.5 us, so that G and OUT sit at VREF, then opens RST for a 2 us integration while CAL holds G at VREF. OUT ramps away from VREF at gm1·(Vreset − VREF)/C_OUT, which divides the comparator's offset by about 675 at tt. The logic clocks the comparator for one clock and keeps the bit if Q is low, that is, if OUT stayed below VREF. After the last bit HALF is turned on again, which puts the reset level within about half an LSB of VREF. The logic leaves reset two clocks after you release rst_n, so READY rises about 26.4 us after the release (27.403 us in the channel bench below, which releases rst_n at 1.05 us), with CAL open and the code held until the next rst_n.
 
-Until READY the logic owns RST and holds SHR and SHS low, whatever the sensor drives on rst_in, shr_in and shs_in. Afterwards the three phases pass through. The replica column runs at code 32 with HALF on.
-
-| Step | Cycles at 10 MHz | RST | CAL | HALF | CMPCLK |
+| Step | Clocks | RST | CAL | HALF | CMPCLK |
 |---|---|---|---|---|---|
 | power-up wait | 100 | 1 | 0 | 1 | 0 |
 | trial reset | 5 | 1 | 1 | 0 | 0 |
 | trial integration | 20 | 0 | 1 | 0 | 0 |
 | compare | 1 | 0 | 1 | 0 | 1 |
 | decide | 1 | 0 | 1 | 0 | 0 |
-| done | | rst_in | 0 | 1 | 0 |
+| done, reading | | read cycle | 0 | 1 | 0 |
 
-## Bias and trim
+Until READY the logic holds SHR and SHS low, so your ADC must not convert before it. Your replica column must run at code 32 with HALF on and the nominal IBIAS, with RST and SHS closed, so that HS gives VREF.
 
-IBIAS is mirrored 1:8 into the load M3 from one copy of its unit, through an RC filter of about 0.75 us on VBP. The cascode gates track the process: VBPC from an M3 replica at half current in series with a dense diode, decoupled to VDD by 2 pF, which keeps M3 at least 114 mV above saturation at every corner, VBNC from an M1 replica at M1's current density plus a level shift. The DAC has 63 unit sources of about 71 nA in binary groups and a half unit, each steered to LOAD or to VSS, so it draws its full scale at every code. A higher code raises the reset level by about 0.36 mV per LSB at tt.
+## Area
 
-## Benches
+Three of the six leaves are drawn (layout/). The bias, the CDS switches and the comparator are not drawn yet, so the channel's total area is not known.
 
-Every bench is a plain ngspice deck in benches/, run by `signoff` at five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 C or 85 C, ff at 1.9 V and -20 C or 85 C. The pixel model (benches/pixel.inc) is an nfet_01v8 source follower (W 1 um, L 0.5 um) with a 4 uA column bias and 1.5 pF of line, on its own supply. The pixel step is sized at each corner from two replica followers so that PIX itself moves 152 mV, and no gain, function or settling figure is given when PIX moves less than 150 mV.
-
-| Bench | What it runs | Figures |
+| Cell | Size (um) | Area (um2) |
 |---|---|---|
-| channel | replica column for VREF, supply ramp, power-up wait, calibration by the co-simulated logic while the sensor runs its read cycle, one read | cds_v, startup_us, supply_ua |
-| step | read cycle at code 32 with HALF on | gain, settle_ns (on HS tracking with SHS closed) |
-| loop | loop gain at OUT by double injection, gain-4 and reset configurations | pm_deg, pm_reset_deg |
-| swing | 0.45 V ramp at PIX after a reset phase, gain-4 loop | above_reset_v where the incremental gain falls to 3.88 |
-| noise | .noise at HS in the amplify phase with SHS closed | vn_uv, and bias_share_pct |
-| range | reset level at codes 0, 32 and 63 with HALF on | span_mv, span_up_mv, span_down_mv |
-| trim | command: the mismatch-free reset level as VREF, then each mismatch sample calibrated through the logic | error_mv, untrimmed_mv |
+| kavcol_amp | 45.4 x 28.1 | 1275 |
+| kavcol_caps | 68.2 x 70.2 | 4788 |
+| kavcol_dac | 129.6 x 108.0 | 13997 |
 
-The noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The output density at HS while SHS tracks is weighted by 2(1 - cos 2 pi f dt) with dt = 1.8 us and integrated, then divided by the gain from PIX to HS. The weight counts white noise twice, once for each sample, which includes the sampling switches' kT/C on CS. The reset switch's kT/C is common to both samples and cancels. The follower is replaced by its output resistance as a noiseless resistor, so the figure is the channel's own.
+![kavcol_amp](img/kavcol_amp_layout.png) ![kavcol_caps](img/kavcol_caps_layout.png) ![kavcol_dac](img/kavcol_dac_layout.png)
 
-With RST and CAL open, G has no DC path. The loop and noise benches therefore bisect the RST gate level until the real switch measures 1.5 Gohm, measured with 1 pA injected at G, and print V(OUT) minus the reset level (`out_minus_reset_mv`). They give no figure when it exceeds 5 mV.
+## Curves
+
+![G, OUT, HR and HS through power-up, calibration and one read at tt](img/channel_tt.png)
+
+G, OUT, HR and HS through power-up, calibration and the first read of a 152 mV pixel step, from `signoff sim signoff/kavcol.toml channel --corner tt` on the working tree later committed as 82d69af (transistors, three leaves extracted). The six calibration trials show as OUT's ramps between 11 and 27 us. The run gives cds_v 0.5983 V, trim code 32, start-up 5.612 us, supply current 18.089 uA and READY at 27.403 us.
+
+![Noise density at PIX and its integral with the CDS weight at tt](img/noise_tt.png)
+
+Noise density referred to PIX, without and with the CDS weight, and the weighted integral, from `signoff sim signoff/kavcol.toml noise --corner tt` on the same working tree (transistors, three leaves extracted, .noise estimate). The integral ends at 77.06 uV rms. The weight's nulls at multiples of 1/Δt (556 kHz) remove flicker noise and leave white noise counted twice.
+
+![Residual after trim and untrimmed offset over 1000 seeds](img/trim_residual.png)
+
+Residual of the reset level against VREF after calibration, and the untrimmed offset, over seeds 1 to 1000 at the five corners, from `make record_trim` (Trim residual over 1000 mismatch seeds) on the model, calibrated by `kavcol_control`, working tree of commit 2453a22 with local changes. The mismatch sigmas are the model's defaults from the transistor runs at tt at every corner, because the model bench does not set them, so the untrimmed spread is the same at every corner.
+
+![Held output against the pixel step and its deviation from the best line](img/linearity.png)
+
+HS − HR against the pixel step at the five corners, and its deviation from the best straight line over 0 to 150 mV, from `make record_linearity` (Linearity of the held output) on the model with its parameters from the model bench at each corner, working tree of commit 2453a22 with local changes. The model keeps its gain until OUT reaches VDD, because its open-loop gain is fitted only up to 0.6 V above the reset level, so the flat tops show where the model clips and not where the transistors lose gain. The swing figure in the electrical table is the one that holds.
