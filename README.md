@@ -20,7 +20,7 @@ The amplifier is a cascoded common-source stage with a cascoded PMOS load, sized
 ## Results
 
 <!-- results start -->
-From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The CI run of commit 36a60c6 on a clean clone gave the same figures. The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.24719 | ns | tt | 0.24719 | 0.24719 | met |
 <!-- results end -->
 
-Figures at every corner are in doc/results.md. Rows that are not met or not built yet are listed in signoff/pending with their reasons, and `signoff run` prints them.
+Figures at every corner are in doc/results.md. Rows that are not met or not built yet are listed in signoff/pending with their reasons, and `signoff run` prints them. No row is pending now. The list also holds three findings in block decks and in an operating point that are not corrected yet, each with its reason, and CI prints the whole list.
 
 The noise bench also prints the share of the output noise power that the bias block contributes (`bias_share_pct`, the power that goes away when the bias gates are shunted). From the same run:
 

@@ -5,7 +5,7 @@ kavcol is a self-calibrating, low-noise column readout channel for a SKY130 CMOS
 ## Electrical characteristics
 
 <!-- datasheet results start -->
-From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The CI run of commit 36a60c6 on a clean clone gave the same figures. The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -136,3 +136,15 @@ The flow's make rules keep stages that are already built, so a changed source co
 
 ## Route violations not in the DRC report
 5_route_drc.rpt is empty when routing is clean, and 6_report.json holds only the finish stage's metrics. The flow script takes the DRC and antenna counts from 5_2_route.json.
+
+## Model bench slowed by DC sweeps
+The first model bench took 8.5 minutes at one corner, because DC sweeps run about 20 times slower under the sign-off's `ngbehavior=hsa`. The bench now takes its gain and capacitances from two AC points each and its reset levels from operating points, and runs in about 45 s.
+
+## Pedestals of the switch deck do not match the channel
+benches/blocks/cds_switches.sp drives OUT through an ideal 5 kohm and 0.6 pF and has no 50 fF ADC load, and it gives pedestals of -0.30 and -0.56 mV at 0.6 and 1.2 V at tt, where the channel gives -0.51 mV at the reset level and -0.02 mV at the top. The model therefore takes its pedestals from a transient of the whole channel in the model bench. The block deck is unchanged, so its pedestal figures in doc/blocks.md describe that deck and not the channel.
+
+## Open-loop gain deck reads low
+benches/blocks/amp_gain.sp closes its DC loop through 1 Gohm, which loads the amplifier's output resistance of about 42 Mohm, so it reports 78.39 dB at tt where gm1 over the output conductance gives 78.8 dB. The model takes its open-loop gain from the AC conductances in the model bench instead. The block deck is unchanged, and the kavcol_amp configuration's row (at least 60 dB) is met with a wide margin either way.
+
+## Comparator latch at its operating point under gmin stepping
+When the operating point of a channel deck needs gmin stepping, the latch's nodeset is lost and Q and QB both sit at about 0.78 V, so the initial point of benches/read.inc draws 34.4 uA from VDD instead of 18.1 uA. No row reads the supply at that point (the supply row comes from the channel bench's transient after power-up), and the model bench clocks the comparator once at 50 ns before it measures. The nodeset is unchanged.
