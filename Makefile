@@ -118,7 +118,7 @@ sizing:
 
 # block decks at the five corners and the crossings, outside CI
 BLOCKS_CONFIG := benches/blocks/kavcol_blocks.toml
-BLOCK_BENCHES := op amp_gain amp_loop bias_channel caps_unit cds_switches cmp_decision cmp_inputs cmp_offset dac_groups dac_lsb
+BLOCK_BENCHES := op amp_gain amp_loop bias_channel caps_unit cds_switches cmp_decision cmp_inputs cmp_offset cmp_sweep dac_groups dac_lsb dac_settling
 BLOCK_RUNS := tt ss_cold ss_hot ff_cold ff_hot ff_hot@vdd=1.7 ss_cold@vdd=1.9 ss_cold_rc_low ff_hot_rc_high
 
 blocks: all

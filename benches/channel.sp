@@ -4,12 +4,13 @@ kavcol channel: power-up, calibration through the logic, first read of a 150 mV 
 .include $ROOT/spice/kavcol_logic_io.spice
 .include $ROOT/benches/pixel.inc
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/decision.inc
 
 .param supply={vdd}
 .param edge=2n
-* The first read after READY starts when RST closes at 27.503 us, and its TX window
-* runs from 29.803 to 29.903 us.
-.param t_read=27.503u
+* The first read after READY starts when RST closes at 36.603 us, and its TX window
+* runs from 38.903 to 39.003 us.
+.param t_read=36.603u
 .param t_step='t_read+2.32u'
 
 * The channel and its logic come up with a 1 us supply ramp. The logic's power-on
@@ -64,30 +65,30 @@ set wr_singlescale
 set wr_vecnames
 
 * power-up, calibration and the first read, which starts when RST closes after READY
-tran 5n 35.6u 0 5n
-meas tran level_d0 find v(d0) at=35.4u
-meas tran level_d1 find v(d1) at=35.4u
-meas tran level_d2 find v(d2) at=35.4u
-meas tran level_d3 find v(d3) at=35.4u
-meas tran level_d4 find v(d4) at=35.4u
-meas tran level_d5 find v(d5) at=35.4u
+tran 5n 44.7u 0 5n
+meas tran level_d0 find v(d0) at=44.5u
+meas tran level_d1 find v(d1) at=44.5u
+meas tran level_d2 find v(d2) at=44.5u
+meas tran level_d3 find v(d3) at=44.5u
+meas tran level_d4 find v(d4) at=44.5u
+meas tran level_d5 find v(d5) at=44.5u
 let high = v(vdd)[length(v(vdd)) - 1] / 2
 let code = (level_d0 gt high) + 2 * (level_d1 gt high) + 4 * (level_d2 gt high)
 let code = code + 8 * (level_d3 gt high) + 16 * (level_d4 gt high) + 32 * (level_d5 gt high)
-meas tran ready_level find v(ready) at=35.4u
+meas tran ready_level find v(ready) at=44.5u
 meas tran ready_rise when v(ready)=0.9 rise=1
-meas tran read_rst_rise when v(rst)=0.9 rise=1 from=27.3u
-meas tran read_rst_fall when v(rst)=0.9 fall=1 from=27.6u
+meas tran read_rst_rise when v(rst)=0.9 rise=1 from=36.4u
+meas tran read_rst_fall when v(rst)=0.9 fall=1 from=36.7u
 meas tran read_shr_fall when v(shr)=0.9 fall=1
 meas tran read_tx_rise when v(tx)=0.9 rise=1
 meas tran read_tx_fall when v(tx)=0.9 fall=1
 meas tran read_shs_fall when v(shs)=0.9 fall=1
-meas tran tx_at_step find v(tx) at=29.833u
-meas tran pix_before find v(pix) at=29.78u
-meas tran pix_after find v(pix) at=31.49u
-meas tran hr_held find v(hr) at=35.4u
-meas tran hs_held find v(hs) at=35.4u
-meas tran vref_level find v(vref) at=35.4u
+meas tran tx_at_step find v(tx) at=38.933u
+meas tran pix_before find v(pix) at=38.88u
+meas tran pix_after find v(pix) at=40.59u
+meas tran hr_held find v(hr) at=44.5u
+meas tran hs_held find v(hs) at=44.5u
+meas tran vref_level find v(vref) at=44.5u
 let tx_high = tx_at_step gt high
 echo "code = $&code" > channel.txt
 echo "ready = $&ready_level" >> channel.txt
@@ -99,7 +100,7 @@ echo "hs_held = $&hs_held" >> channel.txt
 echo "vref = $&vref_level" >> channel.txt
 echo "t_supply = 0" >> channel.txt
 echo "t_wait_end = 11.15e-6" >> channel.txt
-echo "t_read = 27.503e-6" >> channel.txt
+echo "t_read = 36.603e-6" >> channel.txt
 let g = v(xchannel.g)
 let out = v(xchannel.out)
 let supply_current = i(vdd)

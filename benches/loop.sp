@@ -20,12 +20,13 @@ vref vref_source 0 0.6
 vfd fd 0 {supply}
 xpixel vpix vss fd pix kavcol_pixel
 
-* RST level set by the control section, SHS tracking, code 32 with HALF on
+* RST and SHS levels set by the control section, code 32 with HALF on
 vrst_level rst_in 0 {supply}
 vrst_offset rst_offset_level 0 {rst_offset}
 xdrive_rst rst_in rst kavcol_drive
 vhigh high 0 {supply}
-xshs high shs kavcol_drive
+vshs_level shs_in 0 {supply}
+xshs shs_in shs kavcol_drive
 xshr vss shr kavcol_drive
 xcal vss cal kavcol_drive
 xcmpclk vss cmpclk kavcol_drive
@@ -123,19 +124,43 @@ echo "switch_ohm = $switch_ohm"
 let out_minus_reset = v(out) - $reset_level
 echo "out_minus_reset = $&out_minus_reset" > loop.txt
 echo "switch_ohm = $switch_ohm" >> loop.txt
+
+* gain-4 loop with SHS closed, CS on OUT
 alter vinj ac = 1
 alter iinj ac = 0
 ac dec 40 10 1g
 let tv = -v(out_amp) / v(out)
 let tv_re = real(tv)
 let tv_im = imag(tv)
-wrdata loop_gain4_voltage.dat tv_re tv_im
+wrdata loop_gain4_shs_closed_voltage.dat tv_re tv_im
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 40 10 1g
 let ti = i(vinj) / (1 - i(vinj))
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata loop_gain4_current.dat ti_re ti_im
+wrdata loop_gain4_shs_closed_current.dat ti_re ti_im
+
+* gain-4 loop with SHS open, no hold capacitor on OUT
+* The read runs this way from RST opening to SHR and between SHR and SHS. The RST
+* gate level found above is kept.
+alter vshs_level dc = 0
+op
+let out_minus_reset = v(out) - $reset_level
+echo "out_minus_reset_shs_open = $&out_minus_reset" >> loop.txt
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 40 10 1g
+let tv = -v(out_amp) / v(out)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_gain4_shs_open_voltage.dat tv_re tv_im
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 1g
+let ti = i(vinj) / (1 - i(vinj))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_gain4_shs_open_current.dat ti_re ti_im
 .endc
 .end

@@ -252,24 +252,37 @@ def bench_channel(folder):
     print(f"cds_v = {cds * PIX_STEP_MIN / pix_step:.5f}")
 
 
+def loop_margin(folder, mode):
+    """Phase margin of one loop state from its two injection files."""
+    voltage = read_table(os.path.join(folder, f"loop_{mode}_voltage.dat"))
+    current = read_table(os.path.join(folder, f"loop_{mode}_current.dat"))
+    frequencies = column(voltage, "frequency")
+    if column(current, "frequency") != frequencies:
+        raise MeasureError(f"loop {mode}: the two injections have different frequencies")
+    gains = [loop_gain(a, b, c, d) for a, b, c, d in zip(
+        column(voltage, "tv_re"), column(voltage, "tv_im"),
+        column(current, "ti_re"), column(current, "ti_im"))]
+    magnitudes = [20 * math.log10(abs(g)) for g in gains]
+    phases = unwrap_degrees([math.degrees(math.atan2(g.imag, g.real)) for g in gains])
+    # refer the phase to 0 degrees at the lowest frequency
+    offset = 360.0 * round(phases[0] / 360.0)
+    phases = [p - offset for p in phases]
+    return phase_margin(frequencies, magnitudes, phases)
+
+
 def bench_loop(folder):
     values = read_scalars(os.path.join(folder, "loop.txt"))
     check_dc_offset(values)
-    for mode, figure in (("gain4", "pm_deg"), ("reset", "pm_reset_deg")):
-        voltage = read_table(os.path.join(folder, f"loop_{mode}_voltage.dat"))
-        current = read_table(os.path.join(folder, f"loop_{mode}_current.dat"))
-        frequencies = column(voltage, "frequency")
-        if column(current, "frequency") != frequencies:
-            raise MeasureError(f"loop {mode}: the two injections have different frequencies")
-        gains = [loop_gain(a, b, c, d) for a, b, c, d in zip(
-            column(voltage, "tv_re"), column(voltage, "tv_im"),
-            column(current, "ti_re"), column(current, "ti_im"))]
-        magnitudes = [20 * math.log10(abs(g)) for g in gains]
-        phases = unwrap_degrees([math.degrees(math.atan2(g.imag, g.real)) for g in gains])
-        # refer the phase to 0 degrees at the lowest frequency
-        offset = 360.0 * round(phases[0] / 360.0)
-        phases = [p - offset for p in phases]
-        print(f"{figure} = {phase_margin(frequencies, magnitudes, phases):.2f}")
+    check_dc_offset(values, "out_minus_reset_shs_open")
+
+    # gain-4 loop in both SHS states, the smaller margin is the figure
+    closed = loop_margin(folder, "gain4_shs_closed")
+    print(f"pm_shs_closed_deg = {closed:.2f}")
+    opened = loop_margin(folder, "gain4_shs_open")
+    print(f"pm_shs_open_deg = {opened:.2f}")
+    print(f"pm_deg = {min(closed, opened):.2f}")
+
+    print(f"pm_reset_deg = {loop_margin(folder, 'reset'):.2f}")
 
 
 def bench_noise(folder):
@@ -309,11 +322,12 @@ def bench_range(folder):
     print(f"span_mv = {span * 1e3:.3f}")
 
 
-def check_dc_offset(values):
-    offset = scalar(values, "out_minus_reset")
-    print(f"out_minus_reset_mv = {offset * 1e3:.3f}")
+def check_dc_offset(values, name="out_minus_reset"):
+    offset = scalar(values, name)
+    print(f"{name}_mv = {offset * 1e3:.3f}")
     if abs(offset) > DC_OFFSET_MAX:
-        raise MeasureError(f"V(OUT) is {offset * 1e3:.1f} mV from the reset level, over 5 mV")
+        raise MeasureError(f"{name}: V(OUT) is {offset * 1e3:.1f} mV from the reset level, "
+                           "over 5 mV")
 
 
 BENCHES = {"step": bench_step, "channel": bench_channel, "loop": bench_loop,

@@ -59,26 +59,23 @@ xload vdd_load 0 pix_load ibias_load vref_load 0 0 0 0 0 0 0 0 0 0 high high
 + hr_load hs_load q_load out_amp_load out_load vbp_load vbpc_load vbnc_load vbd_load g_load
 + kavcol_channel_probe
 
-* Loop time constant, pedestals and supply current in the channel. The op leaves
-* the comparator's latch metastable, so one decision at 50 ns settles it. RST opens
+* Loop time constant, pedestals and supply current in the channel. RST opens
 * at 0.5 us, SHR samples from 0.6 to 0.9 us and SHS from 1 to 2.2 us, and PIX falls
 * by 10 mV at 1.4 us and by another 140 mV at 1.7 us.
 vdd_step vdd_step 0 {{supply}}
 ibias_step ibias_step 0 1u
 ribias_step ibias_step 0 100meg
 vref_source_step vref_source_step 0 0.6
-rref_step vref_source_step vref_step 5k
+rref_step vref_source_step vref_step 7k
 vpix_step pix_source_step 0 pwl(0 0.9 1.4u 0.9 1.401u 0.89 1.7u 0.89 1.701u 0.75)
 xdrive_pix_step pix_source_step pix_step kavcol_drive
 vrst_step rst_in_step 0 pwl(0 {{supply}} 0.5u {{supply}} '0.5u+edge' 0)
 vshr_step shr_in_step 0 pwl(0 0 0.6u 0 '0.6u+edge' {{supply}} 0.9u {{supply}} '0.9u+edge' 0)
 vshs_step shs_in_step 0 pwl(0 0 1u 0 '1u+edge' {{supply}} 2.2u {{supply}} '2.2u+edge' 0)
-vcmpclk_step cmpclk_in_step 0 pwl(0 0 50n 0 '50n+edge' {{supply}} 100n {{supply}} '100n+edge' 0)
 xdrive_rst_step rst_in_step rst_step kavcol_drive
 xdrive_shr_step shr_in_step shr_step kavcol_drive
 xdrive_shs_step shs_in_step shs_step kavcol_drive
-xdrive_cmpclk_step cmpclk_in_step cmpclk_step kavcol_drive
-xstep vdd_step 0 pix_step ibias_step vref_step rst_step 0 shr_step shs_step cmpclk_step
+xstep vdd_step 0 pix_step ibias_step vref_step rst_step 0 shr_step shs_step 0
 + 0 0 0 0 0 high high hr_step hs_step q_step kavcol_channel
 cadc_r_step hr_step 0 50f
 cadc_s_step hs_step 0 50f

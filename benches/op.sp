@@ -102,11 +102,11 @@ eu_nh runh 0 xchannel.xdac.nh 0 1
 xrunh runh rug vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=12 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
-* comparator alone on its own supply, clock low, inputs at the reset level
+* comparator alone on its own supply, clock and enable low, inputs at the reset level
 vdd_cmp vdd_cmp 0 {supply}
 vcmp_p cmp_p 0 0.6
 vcmp_n cmp_n 0 0.6
-xcmp_idle vdd_cmp vss cmp_p cmp_n vss cmp_q kavcol_cmp
+xcmp_idle vdd_cmp vss cmp_p cmp_n vss vss cmp_q kavcol_cmp
 ccmp_q cmp_q vss 5f
 
 
@@ -166,6 +166,8 @@ foreach code 0 32 63
   set m4_$code = $&m4
   set m4top_$code = $&m4_top
   set dac_$code = $&dac
+  let cmp_op = -1e9 * i(vdd_cmp)
+  set cmpop_$code = $&cmp_op
 end
 echo "op vbp = $&v(xchannel.vbp) vbpc = $&v(xchannel.vbpc) vbnc = $&v(xchannel.vbnc) vbd = $&v(xchannel.vbd) load = $&v(xchannel.load)"
 
@@ -188,6 +190,11 @@ echo "m3_margin_mv = $&m3_mv"
 echo "m4_margin_mv = $&m4_mv"
 echo "m4_top_margin_mv = $&m4_top_mv"
 echo "dac_margin_mv = $&dac_mv"
+
+* comparator idle current at the operating points, the largest over the codes
+compose cmp_op_all values $cmpop_0 $cmpop_32 $cmpop_63
+let cmp_op_idle_na = vecmax(cmp_op_all)
+echo "cmp_op_idle_na = $&cmp_op_idle_na"
 
 * comparator idle current from a transient, after its clock has been low for 1 us
 save i(vdd_cmp)

@@ -14,7 +14,7 @@ vss vss 0 0
 vpix vpix 0 {supply}
 ibias ibias_pin 0 1u
 ribias ibias_pin 0 100meg
-rrefsource vref_source vref 5k
+rrefsource vref_source vref 7k
 vref vref_source 0 0.6
 
 * Pixel. The step on the diffusion is sized from two replica followers 0.2 V apart,

@@ -4,8 +4,12 @@ Design review
 The architecture of the channel was read for faults before any circuit was designed,
 and a second reading of the architecture and the specification found two more cases
 (S1 and S2). A review of the first cut, by reading its netlists and decks and simulating
-its schematics at the five corners, found six more (C1 to C6), and reading the logic and its routed netlist found two (L1 and L2). Each case below was worked through against the circuit as built. The table gives the failing
-case, its severity, the fix and the test or run that covers it.
+its schematics at the five corners, found six more (C1 to C6), and reading the logic and
+its routed netlist found two (L1 and L2). A review of the drawn core, with the amplifier,
+gain capacitors and trim DAC extracted, found D1 to D8, and a reading of the amended
+architecture found P1 and P2 among others. Each case below was worked through against
+the circuit as built. The table gives the failing case, its severity, the fix and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +203,133 @@ case, its severity, the fix and the test or run that covers it.
      - A two-flop release in kavcol_control, with asynchronous assertion, so that the
        whole logic leaves reset on one clock edge. READY and the read cycle come two
        clock periods later, and the channel and trim benches follow.
-     - The logic bench checks READY at exactly 264 clock edges after the release,
-       and the reset test counts unknown outputs after it.
+     - The logic bench checks READY at exactly 355 clock edges after the release (264
+       before the trials' reset phase grew to 2 us, D1), and the reset test counts
+       unknown outputs after it.
+   * - D1
+     - Calibration did not round to the nearest code at the hot corners: over 20 seeds
+       the signed trim error had a mean of +0.155 mV at ss_hot and +0.173 mV at ff_hot,
+       and 9 of 20 samples at each ended more than half an LSB high. Traced to the
+       comparator's kick, which OUT holds and VREF loses (without mismatch the trial's
+       threshold lay 0.014 to 0.087 mV below the reset level, worst at ss_hot), HALF at
+       0.52 to 0.54 of a unit, and the DAC current still settling when a trial
+       integrates, after VBD was kicked through layout coupling.
+     - serious
+     - INN reaches the comparator through 100 kohm with 0.4 pF to VSS, so both inputs
+       present about 0.4 pF while it decides. The DAC is built from half-width units,
+       so HALF is exactly one of them, and the bias diode from the same units. VBD is
+       routed away from the group tracks. Each trial's reset phase is 2 us instead of
+       0.5 us, so the DAC settles before integration. The trim bench reads the trimmed
+       level after the DAC has settled from HALF turning on.
+     - The threshold bench at every corner (row calibration_bias, within 0.05 mV; it
+       also prints the trial's gain and how far from balance the integration ends);
+       the trim bench's signed error and preamp_gain beside error_mv at every corner;
+       the stretch row trim_aim (0.25 mV); doc/runs/calibration_bias.md, which splits
+       the terms at every corner.
+   * - D2
+     - The gain-4 loop's phase margin was measured only with SHS closed, although every
+       read also runs the loop with no hold capacitor (92.0 against 102.0 degrees at
+       ff_cold).
+     - minor
+     - The loop bench measures both states, and pm_deg is the smaller.
+     - Loop bench at every corner: pm_shs_closed_deg, pm_shs_open_deg and pm_deg; tests
+       of the choice in both orders.
+   * - D7
+     - Three findings had stayed on the pending list: the open-loop deck loaded OUT
+       through 1 Gohm and read 4 % low, the switch deck drove OUT from an ideal source
+       with no ADC load, and the comparator's latch lost its nodeset under gmin
+       stepping and drew 34.4 uA at the read bench's initial point.
+     - minor
+     - The open-loop deck closes its DC loop through an inductor and prints gm1 over
+       the output conductance beside the gain. The switch deck reads two copies of the
+       channel driven as in a read, with 50 fF on HR and HS. The comparator has an
+       enable input, tied to CAL, which forces Q low and QB high while it is low, so
+       its idle state is unique; the nodeset is gone.
+     - kavcol_amp's configuration (open_loop_gain); benches/blocks/cds_switches.sp at
+       the five corners (doc/runs/blocks.log); the operating-point bench's
+       cmp_op_idle_na and cmp_idle_na at every corner; the comparator's decision deck
+       with gmin stepping forced (gmin_idle_na).
+   * - D8
+     - Under the trim bench's numerics (trapezoidal, reltol 1e-3, 5 ns maximum step) the
+       comparator's decision was not monotonic at ff_hot, so the ff_hot trim figures
+       rested on an integration artifact.
+     - serious
+     - Every deck that clocks the comparator uses gear integration at reltol 1e-4
+       (benches/decision.inc), the cheapest setting that agrees with a tight reference
+       at every corner.
+     - benches/blocks/cmp_sweep.sp, 39 input differences in two input settings under
+       six numerics at every corner; rows trim_numerics (one mismatch sample per corner
+       rerun under gear at reltol 1e-5 and a 1 ns step gives the same code) and
+       threshold_numerics (the threshold moves under 0.005 mV under the same
+       numerics).
+   * - P1
+     - Holding G harder cannot remove the bias while VREF comes through the replica's
+       5 to 6.5 kohm: a trial's gain is T/(C_OUT/gm1 + R Cf), about 200 at ss_hot, and
+       the benches drove VREF through 5 kohm, stiffer than the replica.
+     - serious
+     - The comparator's systematic offset is removed at its source (D1). The trim,
+       threshold and model benches drive VREF through 7 kohm, and the channel bench
+       through the replica column itself.
+     - The replica bench prints the replica's output impedance at HS at every corner
+       (4.94 to 6.49 kohm); the trim bench measures it again in its reference deck and
+       fails if it exceeds its 7 kohm source.
+   * - P2
+     - A mean over 20 seeds cannot resolve 0.05 mV, since its own scatter is about
+       0.025 mV.
+     - moderate
+     - The calibration's bias is judged by the decision threshold itself, bisected at a
+       fixed code without mismatch; the 20-seed mean is printed for information.
+     - Row calibration_bias; the mean of signed_error_mv in doc/results.md.
 
+Review of the calibration change
+--------------------------------
+
+The comparator's input network and enable, the rebuilt DAC and bias diode and the new
+numerics were described in a page and read by one reviewer against the specification
+alone, with no access to the project. The reviewer found no fault that breaks a row
+outright. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The DAC current 0.5 us after a code change was still 0.2 to 0.38 LSB off, which
+       over a 2 us integration shifts a trial's threshold by 0.03 to 0.06 mV, as large
+       as the kick that was removed.
+     - moderate
+     - The reset phase of each trial is 2 us. A dump node held at LOAD's voltage, which
+       would remove the drain swing itself, is not built.
+     - The trim bench over 20 seeds at every corner (signed error); the DAC's settling
+       deck benches/blocks/dac_settling.sp at the five corners.
+   * - E2
+     - After a supply ramp VBD must slew about 30 pF through the 2 uA diode, so the
+       first trials could run with the DAC current still rising.
+     - moderate
+     - The bias block's start-up pull-down discharges VBD after a ramp (unchanged); the
+       diode has the same area as before.
+     - Row startup at every corner, from a supply ramp; the channel and trim benches
+       start from a ramp too.
+   * - E3
+     - CAL, which now forces Q low, fell on the same clock edge that sampled the last
+       decision, a race that no timing check sees.
+     - moderate
+     - CAL falls, and HALF and READY rise, one clock after that edge.
+     - SAR testbench and logic bench; READY at 355 clock edges.
+   * - E4
+     - A trim code moves only when the threshold moves by nearly an LSB, so the same
+       code under tighter numerics cannot support sub-LSB figures.
+     - moderate
+     - The threshold bench repeats its search under the tighter numerics.
+     - Row threshold_numerics at every corner.
+   * - E5
+     - The trial's gain computed from the parts given (CAL switch plus source) is 165
+       to 240, not 200 to 290.
+     - minor
+     - Figures quote the measured gain.
+     - preamp_gain in the threshold and trim benches.

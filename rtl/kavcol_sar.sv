@@ -2,7 +2,7 @@
 
 module kavcol_sar #(
   parameter int WAIT_CYCLES = 100,      // power-up wait, 10 us at 10 MHz
-  parameter int RESET_CYCLES = 5,       // RST and CAL closed, 0.5 us
+  parameter int RESET_CYCLES = 20,      // RST and CAL closed, 2 us, DAC settling
   parameter int INTEGRATE_CYCLES = 20,  // RST open, CAL closed, 2 us
   parameter int MID_CODE = 32
 ) (
@@ -96,7 +96,9 @@ module kavcol_sar #(
   end
 
   // Decode the next state into flops, so that the switches and the comparator clock
-  // change only on clock edges and never see a decoder glitch.
+  // change only on clock edges and never see a decoder glitch. CAL, HALF and READY
+  // change one clock after the last decision is taken, because CAL also forces the
+  // comparator's output low and must not race the edge that samples it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= POWER_UP;
@@ -113,9 +115,9 @@ module kavcol_sar #(
       code        <= next_code;
       trial_bit   <= next_trial_bit;
       hold_reset  <= (next_state == POWER_UP) || (next_state == TRIAL_RESET);
-      calibrating <= (next_state != POWER_UP) && (next_state != DONE);
+      calibrating <= (next_state != POWER_UP) && (state != DONE);
       comparing    <= next_state == TRIAL_COMPARE;
-      trimmed     <= next_state == DONE;
+      trimmed     <= state == DONE;
     end
   end
 

@@ -16,6 +16,6 @@ xcds VDD VSS G OUT VREF RST CAL SHR SHS HR HS kavcol_cds
 xdac VDD VSS VBD LOAD D0 D1 D2 D3 D4 D5 HALF kavcol_dac
 
 * comparator on the output
-xcmp VDD VSS OUT VREF CMPCLK Q kavcol_cmp
+xcmp VDD VSS OUT VREF CMPCLK CAL Q kavcol_cmp
 
 .ends

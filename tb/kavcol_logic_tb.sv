@@ -123,7 +123,7 @@ module kavcol_logic_column #(
 );
 
   localparam int LANES = DIRECTED ? 2 : 1;
-  localparam int READY_CYCLES = 264;  // 262 of calibration and 2 of reset release
+  localparam int READY_CYCLES = 355;  // 353 of calibration and 2 of reset release
   localparam int READY_LIMIT = 400;
   localparam int READ_LIMIT = 300;
   localparam int DECISIONS = 6;

@@ -199,3 +199,63 @@ def test_channel_bench_refuses_a_step_outside_tx(tmp_path):
 
 def test_unknown_bench_fails():
     assert run_bench("nosuch", CASES).returncode != 0
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Phase margin of gain / ((1 + s/pole1)(1 + s/pole2)) from its crossing frequency."""
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180.0 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+
+
+LOOP_CASE = os.path.join(CASES, "loop_bench")
+sys.path.insert(0, CASES)
+import make_loop_bench  # noqa: E402
+
+MARGINS = {loop: two_pole_margin(*poles) for loop, poles in make_loop_bench.LOOPS.items()}
+
+
+def copy_loop_case(folder, swap=False, leave_out=None):
+    """The loop case in folder, with the two SHS states swapped or one file left out."""
+    states = {"gain4_shs_closed": "gain4_shs_open", "gain4_shs_open": "gain4_shs_closed"}
+    for name in os.listdir(LOOP_CASE):
+        target = name
+        if swap:
+            for state, other in states.items():
+                if name.startswith(f"loop_{state}_"):
+                    target = name.replace(state, other)
+        if target != leave_out:
+            (folder / target).write_text(open(os.path.join(LOOP_CASE, name)).read())
+
+
+def test_loop_case_margins_differ():
+    print("known margins:", {loop: round(pm, 2) for loop, pm in MARGINS.items()})
+    assert MARGINS["gain4_shs_open"] < MARGINS["gain4_shs_closed"] - 10
+
+
+@pytest.mark.parametrize("smaller", ["open", "closed"])
+def test_loop_bench_takes_the_smaller_margin(tmp_path, smaller):
+    copy_loop_case(tmp_path, swap=(smaller == "closed"))
+    result = run_bench("loop", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    low, high = MARGINS["gain4_shs_open"], MARGINS["gain4_shs_closed"]
+    closed, opened = (low, high) if smaller == "closed" else (high, low)
+    assert float(figures["pm_shs_closed_deg"]) == pytest.approx(closed, abs=0.3)
+    assert float(figures["pm_shs_open_deg"]) == pytest.approx(opened, abs=0.3)
+    assert float(figures["pm_deg"]) == pytest.approx(low, abs=0.3)
+    assert float(figures["pm_reset_deg"]) == pytest.approx(MARGINS["reset"], abs=0.3)
+
+
+@pytest.mark.parametrize("missing", ["loop_gain4_shs_closed_voltage.dat",
+                                     "loop_gain4_shs_closed_current.dat",
+                                     "loop_gain4_shs_open_voltage.dat",
+                                     "loop_gain4_shs_open_current.dat"])
+def test_loop_bench_needs_both_states(tmp_path, missing):
+    copy_loop_case(tmp_path, leave_out=missing)
+    result = run_bench("loop", str(tmp_path))
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+    assert missing in result.stderr

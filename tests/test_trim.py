@@ -35,3 +35,59 @@ def test_bench_outside_signoff_fails():
                             text=True)
     assert result.returncode != 0
     assert "error_mv" not in result.stdout
+
+
+# code from the DAC levels
+
+def test_code_reads_d0_first():
+    assert trim.code_of([1.8, 0, 0, 0, 0, 1.8], 1.8) == 33
+    assert trim.code_of([0, 0, 0, 0, 1.8, 0], 1.8) == 16
+
+
+@pytest.mark.parametrize("levels", [[0.9, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 5.0], [0, 0, 0]])
+def test_code_refuses_an_undecided_or_missing_level(levels):
+    with pytest.raises(MeasureError):
+        trim.code_of(levels, 1.8)
+
+
+# effective gain of the trials
+
+def trials_for(gain, offset, reference, trimmed, final_code, lsb, half_units, codes):
+    """OUT - VREF that a preamplifier of this gain and output offset would give."""
+    result = []
+    for code in codes:
+        level = trimmed - (final_code + half_units - code) * lsb
+        result.append((code, gain * (level - reference) + offset))
+    return result
+
+
+def test_gain_is_recovered_from_the_linear_trials():
+    # codes 32, 16, 24 saturate, 28, 30, 29 stay within 0.25 V
+    trials = trials_for(250.0, 0.01, 0.6, 0.6001, 29, 0.4e-3, 0.5, [32, 16, 24, 28, 30, 29])
+    trials[0] = (32, 1.2)
+    trials[1] = (16, -1.2)
+    trials[2] = (24, -0.9)
+    gain = trim.preamp_gain(trials, 0.6001, 29, 0.4e-3, 0.5, 0.6)
+    assert gain == pytest.approx(250.0, rel=1e-6)
+
+
+def test_gain_keeps_its_sign():
+    trials = trials_for(-120.0, 0.0, 0.6, 0.6, 30, 0.4e-3, 0.5, [28, 30, 31])
+    assert trim.preamp_gain(trials, 0.6, 30, 0.4e-3, 0.5, 0.6) == pytest.approx(-120.0)
+
+
+def test_gain_needs_two_linear_codes():
+    trials = [(32, 1.0), (16, -1.0), (24, -0.8), (28, 0.1), (28, 0.1)]
+    assert trim.preamp_gain(trials, 0.6, 28, 0.4e-3, 0.5, 0.6) is None
+
+
+def test_gain_refuses_a_lsb_that_is_not_positive():
+    with pytest.raises(MeasureError):
+        trim.preamp_gain([(28, 0.1), (29, 0.2)], 0.6, 28, -0.4e-3, 0.5, 0.6)
+
+
+def test_check_takes_no_other_argument():
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "trim.py")
+    result = subprocess.run([sys.executable, script, "--tight"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr

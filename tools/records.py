@@ -27,10 +27,10 @@ TRIM_BATCH = 250
 SETTLED = 1e-6
 WORKERS = 2
 
-# The trimmed level is read about 28.4 us and a read's held outputs about 31.5 us after
+# The trimmed level is read about 37.5 us and a read's held outputs about 40.6 us after
 # the start, and a column that has not got there by the end is a failure.
-TRIM_FINISH = 28800
-READ_FINISH = 32500
+TRIM_FINISH = 37900
+READ_FINISH = 41600
 
 LINEARITY_SPAN = 0.150
 LINEARITY_STEP = 0.005

@@ -54,7 +54,7 @@ N 740 320 740 400 {lab=VSS}
 T {0.5 uA units of 16 um2 keep} 770 300 0 0 0.2 0.2 {}
 T {the DAC bias spread near 3 %} 770 320 0 0 0.2 0.2 {}
 T {DAC unit bias} 1240 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -420 0 0 {name=MUD[1:28] nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8 W=5 L=12}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -420 0 0 {name=MUD[1:56] nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8 W=2.5 L=12}
 N 1320 -500 1320 -450 {lab=VDD}
 N 1320 -420 1340 -420 {lab=VDD}
 N 1340 -420 1340 -500 {lab=VDD}
@@ -63,8 +63,8 @@ N 1260 -420 1260 -370 {lab=VBD}
 N 1260 -370 1320 -370 {lab=VBD}
 N 1320 -390 1320 290 {lab=VBD}
 N 1320 0 5900 0 {lab=VBD}
-T {DAC unit copies, 2 uA over 28} 1370 -470 0 0 0.2 0.2 {}
-T {gives about 71 nA a unit} 1370 -450 0 0 0.2 0.2 {}
+T {DAC half-unit copies, 2 uA over 56} 1370 -470 0 0 0.2 0.2 {}
+T {about 36 nA, as the DAC half units} 1370 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 320 0 0 {name=MNS[1:4] nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=2 L=8}
 N 1280 320 1260 320 {lab=NB}
 N 1260 320 1260 260 {lab=NB}

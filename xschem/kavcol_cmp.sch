@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 T {StrongARM comparator} -200 -760 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -200 -560 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 260 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -200 -300 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} -200 -340 0 0 {name=p4 lab=INN}
-C {devices/ipin.sym} -200 30 0 0 {name=p5 lab=CLK}
-C {devices/opin.sym} 2460 -140 0 0 {name=p6 lab=Q}
-N -200 -560 2400 -560 {lab=VDD}
-N -200 260 2400 260 {lab=VSS}
+C {devices/iopin.sym} -700 -560 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -700 260 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -700 -300 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -700 -240 0 0 {name=p4 lab=INN}
+C {devices/ipin.sym} -700 30 0 0 {name=p5 lab=CLK}
+C {devices/ipin.sym} -700 235 0 0 {name=p7 lab=EN}
+C {devices/opin.sym} 2780 -140 0 0 {name=p6 lab=Q}
+N -700 -560 2720 -560 {lab=VDD}
+N -700 260 2720 260 {lab=VSS}
+N -700 235 1660 235 {lab=EN}
 
 T {clock inverter} -180 140 0 0 0.3 0.3 {}
 T {drives the tail and
@@ -27,7 +29,7 @@ N 20 130 20 260 {lab=VSS}
 N 20 100 60 100 {lab=VSS}
 N 60 100 60 150 {lab=VSS}
 N 60 150 20 150 {lab=VSS}
-N -200 30 -40 30 {lab=CLK}
+N -700 30 -40 30 {lab=CLK}
 N -20 -40 -40 -40 {lab=CLK}
 N -40 -40 -40 30 {lab=CLK}
 N -40 30 -40 100 {lab=CLK}
@@ -45,6 +47,24 @@ N 140 -500 1060 -500 {lab=CLKB}
 N 1060 -500 1060 -160 {lab=CLKB}
 N 1060 -160 1060 60 {lab=CLKB}
 
+T {input balance} -690 -200 0 0 0.3 0.3 {}
+T {about 100 kohm, 40 ns with CIN,
+so VREF's source cannot drain
+the kick while the pair decides} -690 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -490 -240 3 0 {name=RIN model=res_high_po spiceprefix=X mult=1 MF=1 W=0.35 L=100}
+N -700 -240 -520 -240 {lab=INN}
+N -460 -240 -380 -240 {lab=INNF}
+N -380 -240 860 -240 {lab=INNF}
+N -490 -220 -490 -100 {lab=VSS}
+N -490 -100 -380 -100 {lab=VSS}
+C {devices/lab_wire.sym} -300 -240 0 0 {name=l12 sig_type=std_logic lab=INNF}
+T {0.4 pF like OUT in a trial, so
+the pair's kick is common mode} -355 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 -150 0 0 {name=CIN model=cap_mim_m3_1 spiceprefix=X mult=1 MF=1 W=14.14 L=14.14}
+N -380 -240 -380 -180 {lab=INNF}
+N -380 -120 -380 -100 {lab=VSS}
+N -380 -100 -380 260 {lab=VSS}
+
 T {tail} 760 -480 0 0 0.3 0.3 {}
 T {on only while CLK is high,
 high Vt keeps the idle leakage low} 760 -445 0 0 0.2 0.2 {}
@@ -60,17 +80,16 @@ N 420 -380 420 -330 {lab=TAIL}
 N 780 -380 780 -330 {lab=TAIL}
 C {devices/lab_wire.sym} 540 -380 0 0 {name=l2 sig_type=std_logic lab=TAIL}
 
-T {input pair} 200 -410 0 0 0.3 0.3 {}
+T {input pair} 200 -425 0 0 0.3 0.3 {}
 T {minimum L because |Vth| reaches
 1.07 V at L=0.5 at ss_cold, W*L for
-3 sigma offset under 30 mV at 11 fF} 200 -280 0 0 0.2 0.2 {}
+3 sigma offset under 30 mV at 11 fF} 200 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MIP nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8 W=8 L=0.15}
 T {as MIP} 880 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 1 {name=MIN nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8 W=8 L=0.15}
-N -200 -300 380 -300 {lab=INP}
-N -200 -340 860 -340 {lab=INN}
-N 860 -340 860 -300 {lab=INN}
-N 860 -300 820 -300 {lab=INN}
+N -700 -300 380 -300 {lab=INP}
+N 860 -240 860 -300 {lab=INNF}
+N 860 -300 820 -300 {lab=INNF}
 N 420 -300 480 -300 {lab=VDD}
 N 780 -300 720 -300 {lab=VDD}
 N 480 -120 480 -300 {lab=VDD}
@@ -204,17 +223,17 @@ N 1520 -70 1520 0 {lab=OPB}
 N 1520 0 1520 30 {lab=OPB}
 N 1520 0 1600 0 {lab=OPB}
 N 1600 0 1600 40 {lab=OPB}
-N 1600 40 2000 40 {lab=OPB}
+N 1600 40 2320 40 {lab=OPB}
 C {devices/lab_wire.sym} 1580 0 0 1 {name=l8 sig_type=std_logic lab=OPB}
 
 T {NAND latch} 1680 -420 0 0 0.3 0.3 {}
 T {high Vt because each PMOS
 leaks across VDD while off} 1680 -380 0 0 0.2 0.2 {}
-T {series pull-downs} 1780 210 0 0 0.2 0.2 {}
+T {series pull-downs} 1815 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -200 0 0 {name=MBP1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1860 -200 0 0 {name=MBP2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -20 0 0 {name=MBN1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MBN2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 60 0 0 {name=MBN2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
 N 1720 -230 1720 -560 {lab=VDD}
 N 1720 -200 1750 -200 {lab=VDD}
 N 1750 -200 1750 -250 {lab=VDD}
@@ -226,73 +245,90 @@ N 1910 -250 1880 -250 {lab=VDD}
 N 1720 -170 1720 -140 {lab=QB}
 N 1880 -170 1880 -140 {lab=QB}
 N 1720 -140 1880 -140 {lab=QB}
-N 1880 -140 1950 -140 {lab=QB}
+N 1880 -140 2020 -140 {lab=QB}
+N 2020 -140 2270 -140 {lab=QB}
 N 1720 -140 1720 -50 {lab=QB}
-N 1720 10 1720 70 {lab=BX}
-N 1720 130 1720 260 {lab=VSS}
+N 1720 10 1720 30 {lab=BX}
+N 1720 90 1720 110 {lab=BY}
+N 1720 170 1720 260 {lab=VSS}
 N 1720 -20 1750 -20 {lab=VSS}
-N 1750 -20 1750 100 {lab=VSS}
-N 1720 100 1750 100 {lab=VSS}
-N 1750 100 1750 260 {lab=VSS}
+N 1750 -20 1750 60 {lab=VSS}
+N 1750 60 1750 140 {lab=VSS}
+N 1720 60 1750 60 {lab=VSS}
+N 1720 140 1750 140 {lab=VSS}
+N 1750 140 1750 260 {lab=VSS}
 N 1680 -200 1660 -200 {lab=OMB}
 N 1660 -200 1660 -40 {lab=OMB}
 N 1660 -40 1660 -20 {lab=OMB}
 N 1660 -20 1680 -20 {lab=OMB}
-C {devices/lab_wire.sym} 1720 60 3 1 {name=l9 sig_type=std_logic lab=BX}
-C {devices/lab_wire.sym} 1940 -140 0 1 {name=l10 sig_type=std_logic lab=QB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2040 -200 0 0 {name=MQP1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -200 0 0 {name=MQP2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 -20 0 0 {name=MQN1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 100 0 0 {name=MQN2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
-N 2060 -230 2060 -560 {lab=VDD}
-N 2060 -200 2090 -200 {lab=VDD}
-N 2090 -200 2090 -250 {lab=VDD}
-N 2090 -250 2060 -250 {lab=VDD}
-N 2220 -230 2220 -560 {lab=VDD}
-N 2220 -200 2250 -200 {lab=VDD}
-N 2250 -200 2250 -250 {lab=VDD}
-N 2250 -250 2220 -250 {lab=VDD}
-N 2060 -170 2060 -140 {lab=Q}
-N 2220 -170 2220 -140 {lab=Q}
-N 2060 -140 2220 -140 {lab=Q}
-N 2220 -140 2300 -140 {lab=Q}
-N 2300 -140 2380 -140 {lab=Q}
-N 2380 -140 2460 -140 {lab=Q}
-N 2060 -140 2060 -50 {lab=Q}
-N 2060 10 2060 70 {lab=QX}
-N 2060 130 2060 260 {lab=VSS}
-N 2060 -20 2090 -20 {lab=VSS}
-N 2090 -20 2090 100 {lab=VSS}
-N 2060 100 2090 100 {lab=VSS}
-N 2090 100 2090 260 {lab=VSS}
-N 2020 -200 2000 -200 {lab=OPB}
-N 2000 -200 2000 -20 {lab=OPB}
-N 2000 -20 2020 -20 {lab=OPB}
-N 2000 -20 2000 40 {lab=OPB}
-C {devices/lab_wire.sym} 2060 60 3 1 {name=l11 sig_type=std_logic lab=QX}
+C {devices/lab_wire.sym} 1720 25 3 1 {name=l9 sig_type=std_logic lab=BX}
+C {devices/lab_wire.sym} 1720 105 3 1 {name=l13 sig_type=std_logic lab=BY}
+C {devices/lab_wire.sym} 2240 -140 0 1 {name=l10 sig_type=std_logic lab=QB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2360 -200 0 0 {name=MQP1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2520 -200 0 0 {name=MQP2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 -20 0 0 {name=MQN1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 100 0 0 {name=MQN2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
+N 2380 -230 2380 -560 {lab=VDD}
+N 2380 -200 2410 -200 {lab=VDD}
+N 2410 -200 2410 -250 {lab=VDD}
+N 2410 -250 2380 -250 {lab=VDD}
+N 2540 -230 2540 -560 {lab=VDD}
+N 2540 -200 2570 -200 {lab=VDD}
+N 2570 -200 2570 -250 {lab=VDD}
+N 2570 -250 2540 -250 {lab=VDD}
+N 2380 -170 2380 -140 {lab=Q}
+N 2540 -170 2540 -140 {lab=Q}
+N 2380 -140 2540 -140 {lab=Q}
+N 2540 -140 2620 -140 {lab=Q}
+N 2620 -140 2700 -140 {lab=Q}
+N 2700 -140 2780 -140 {lab=Q}
+N 2380 -140 2380 -50 {lab=Q}
+N 2380 10 2380 70 {lab=QX}
+N 2380 130 2380 260 {lab=VSS}
+N 2380 -20 2410 -20 {lab=VSS}
+N 2410 -20 2410 100 {lab=VSS}
+N 2380 100 2410 100 {lab=VSS}
+N 2410 100 2410 260 {lab=VSS}
+N 2340 -200 2320 -200 {lab=OPB}
+N 2320 -200 2320 -20 {lab=OPB}
+N 2320 -20 2340 -20 {lab=OPB}
+N 2320 -20 2320 40 {lab=OPB}
+C {devices/lab_wire.sym} 2380 60 3 1 {name=l11 sig_type=std_logic lab=QX}
 
-N 1950 -280 1950 -140 {lab=QB}
-N 1950 -140 1950 100 {lab=QB}
-N 1950 100 2020 100 {lab=QB}
-N 1950 -280 2160 -280 {lab=QB}
-N 2160 -280 2160 -200 {lab=QB}
-N 2160 -200 2180 -200 {lab=QB}
-N 2300 -140 2300 180 {lab=Q}
-N 2300 180 1800 180 {lab=Q}
-N 1800 180 1640 180 {lab=Q}
-N 1640 180 1640 100 {lab=Q}
-N 1640 100 1680 100 {lab=Q}
-N 1800 180 1800 -200 {lab=Q}
+N 2270 -280 2270 -140 {lab=QB}
+N 2270 -140 2270 100 {lab=QB}
+N 2270 100 2340 100 {lab=QB}
+N 2270 -280 2480 -280 {lab=QB}
+N 2480 -280 2480 -200 {lab=QB}
+N 2480 -200 2500 -200 {lab=QB}
+N 2620 -140 2620 200 {lab=Q}
+N 2620 200 1800 200 {lab=Q}
+N 1800 200 1640 200 {lab=Q}
+N 1640 200 1640 60 {lab=Q}
+N 1640 60 1680 60 {lab=Q}
+N 1800 200 1800 -200 {lab=Q}
 N 1800 -200 1840 -200 {lab=Q}
 
-T {wire load} 2450 140 0 0 0.3 0.3 {}
-T {estimate, Q runs
-to the logic} 2450 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2380 200 0 0 {name=CW1 m=1 value=5f}
-N 2380 -140 2380 170 {lab=Q}
-N 2380 230 2380 260 {lab=VSS}
+T {with MBN3, EN low holds
+QB high and Q low, so the
+idle state is unique} 2065 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -200 0 0 {name=MBP3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
+N 2020 -230 2020 -560 {lab=VDD}
+N 2020 -200 2050 -200 {lab=VDD}
+N 2050 -200 2050 -250 {lab=VDD}
+N 2050 -250 2020 -250 {lab=VDD}
+N 2020 -170 2020 -140 {lab=QB}
+N 1960 -200 1980 -200 {lab=EN}
+N 1960 235 1960 -200 {lab=EN}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=MBN3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8 W=1 L=0.15}
+N 1680 140 1660 140 {lab=EN}
+N 1660 140 1660 235 {lab=EN}
+N 1660 235 1960 235 {lab=EN}
+C {devices/lab_wire.sym} 1850 235 0 0 {name=l14 sig_type=std_logic lab=EN}
 
-T {latch start state} 1660 330 0 0 0.3 0.3 {}
-T {Start the latch with Q low and QB high. With CLK low every operating point
-otherwise finds it metastable, drawing tens of uA at ff and 85 C.} 1660 370 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 1660 460 0 0 {name=NODESET only_toplevel=false value=".nodeset v(Q)=0 v(QB)=1.7"}
+T {wire load} 2770 140 0 0 0.3 0.3 {}
+T {estimate, Q runs
+to the logic} 2770 180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 200 0 0 {name=CW1 m=1 value=5f}
+N 2700 -140 2700 170 {lab=Q}
+N 2700 230 2700 260 {lab=VSS}

@@ -29,6 +29,9 @@ T {-} -75 -8 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=CLK dir=in}
 L 7 -100 50 -80 50 {}
 T {CLK} -104 54 0 1 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=EN dir=in}
+L 7 -100 70 -80 70 {}
+T {EN} -104 74 0 1 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
 L 7 100 0 80 0 {}
 T {Q} 95 -16 0 1 0.15 0.15 {}

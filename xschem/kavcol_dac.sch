@@ -23,12 +23,14 @@ N -300 -330 3080 -330 {lab=VBD}
 N 120 -150 3400 -150 {lab=LOAD}
 
 T {bit 0} 100 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MU0 W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {unit source W 5 L 12
-gm/ID 16 S/A keeps it
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MU0[1:2] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two half units, W 2.5 L 12
+each, so that HALF is
+exactly one of them
+gm/ID 16 S/A keeps them
 saturated down to 0.2 V
-W*L 60 um2 for about
-1.1 % matching} 170 -480 0 0 0.2 0.2 {}
+W*L 60 um2 a bit for
+about 1.1 % matching} 170 -480 0 0 0.2 0.2 {}
 N 120 -430 120 -500 {lab=VDD}
 N 120 -400 150 -400 {lab=VDD}
 N 150 -400 150 -500 {lab=VDD}
@@ -73,8 +75,8 @@ N 160 100 160 -200 {lab=D0}
 N 160 -200 180 -200 {lab=D0}
 
 T {bit 1} 600 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MU1[1:2] W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2 units as MU0,
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MU1[1:4] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 half units,
 drawn apart for
 their own mismatch} 670 -480 0 0 0.2 0.2 {}
 N 620 -430 620 -500 {lab=VDD}
@@ -117,8 +119,8 @@ N 660 120 660 -200 {lab=D1}
 N 660 -200 680 -200 {lab=D1}
 
 T {bit 2} 1100 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MU2[1:4] W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4 units as MU0} 1170 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MU2[1:8] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 half units} 1170 -480 0 0 0.2 0.2 {}
 N 1120 -430 1120 -500 {lab=VDD}
 N 1120 -400 1150 -400 {lab=VDD}
 N 1150 -400 1150 -500 {lab=VDD}
@@ -159,8 +161,8 @@ N 1160 140 1160 -200 {lab=D2}
 N 1160 -200 1180 -200 {lab=D2}
 
 T {bit 3} 1600 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MU3[1:8] W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {8 units as MU0} 1670 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MU3[1:16] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 half units} 1670 -480 0 0 0.2 0.2 {}
 N 1620 -430 1620 -500 {lab=VDD}
 N 1620 -400 1650 -400 {lab=VDD}
 N 1650 -400 1650 -500 {lab=VDD}
@@ -201,8 +203,8 @@ N 1660 160 1660 -200 {lab=D3}
 N 1660 -200 1680 -200 {lab=D3}
 
 T {bit 4} 2100 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MU4[1:16] W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {16 units as MU0} 2170 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MU4[1:32] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {32 half units} 2170 -480 0 0 0.2 0.2 {}
 N 2120 -430 2120 -500 {lab=VDD}
 N 2120 -400 2150 -400 {lab=VDD}
 N 2150 -400 2150 -500 {lab=VDD}
@@ -243,8 +245,8 @@ N 2160 180 2160 -200 {lab=D4}
 N 2160 -200 2180 -200 {lab=D4}
 
 T {bit 5} 2600 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MU5[1:32] W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {32 units as MU0} 2670 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MU5[1:64] W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {64 half units} 2670 -480 0 0 0.2 0.2 {}
 N 2620 -430 2620 -500 {lab=VDD}
 N 2620 -400 2650 -400 {lab=VDD}
 N 2650 -400 2650 -500 {lab=VDD}
@@ -259,7 +261,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=MSV5 W=1 L=0.15 nf=1 mult=1 a
 C {devices/lab_pin.sym} 2620 -200 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2720 -200 0 1 {name=l53 sig_type=std_logic lab=VDD}
 T {switches as bit 0,
-2.2 uA through MSL5} 2760 -250 0 0 0.2 0.2 {}
+2.3 uA through MSL5} 2760 -250 0 0 0.2 0.2 {}
 N 2620 -170 2620 -150 {lab=LOAD}
 N 2720 -170 2720 300 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -100 0 0 {name=MIP5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -286,23 +288,14 @@ N 2660 200 2660 -200 {lab=D5}
 N 2660 -200 2680 -200 {lab=D5}
 
 T {half unit} 3100 -540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=MUH1 W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MUH2 W=5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {two units in series
-give 0.54 of a unit
-and match like one} 3170 -480 0 0 0.2 0.2 {}
-T {lower unit
-of the pair} 3170 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=MUH W=2.5 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one half unit as MU0's,
+so exactly half an LSB} 3170 -480 0 0 0.2 0.2 {}
 N 3120 -430 3120 -500 {lab=VDD}
 N 3120 -400 3150 -400 {lab=VDD}
 N 3150 -400 3150 -500 {lab=VDD}
-N 3120 -300 3150 -300 {lab=VDD}
-N 3150 -300 3150 -400 {lab=VDD}
 N 3080 -400 3080 -330 {lab=VBD}
-N 3080 -300 3080 -330 {lab=VBD}
-N 3120 -370 3120 -330 {lab=NHS}
-C {devices/lab_wire.sym} 3120 -350 0 0 {name=l61 sig_type=std_logic lab=NHS}
-N 3120 -270 3120 -250 {lab=NH}
+N 3120 -370 3120 -250 {lab=NH}
 N 3120 -250 3120 -230 {lab=NH}
 N 3120 -250 3220 -250 {lab=NH}
 N 3220 -250 3220 -230 {lab=NH}

@@ -28,7 +28,7 @@ iprobe 0 x dc 0 ac 0
 * gain-4 capacitors, switches with SHS closed, comparator idle, ADC load
 xcaps pix g y 0 kavcol_caps
 xcds vdd 0 g y vref 0 0 0 vdd hr hs kavcol_cds
-xcmp vdd 0 y vref 0 q kavcol_cmp
+xcmp vdd 0 y vref 0 0 q kavcol_cmp
 cadc_r hr 0 50f
 cadc_s hs 0 50f
 vref vref 0 0.6

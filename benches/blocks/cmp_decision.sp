@@ -1,46 +1,51 @@
 Comparator decision time and idle current
 
+.include $ROOT/benches/decision.inc
+
 * clock through a kit buffer on its own supply
 vclk_supply vclk_supply 0 {vdd}
-vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n 7)
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 300n 7)
 xclk clk_in 0 0 vclk_supply vclk_supply clk sky130_fd_sc_hd__buf_2
 
-* One comparator at each common-mode level, inputs through 10 kohm with 0.6 pF.
-* Cycles 0 to 6 carry -5, +1, -1, +1, +1, -1, -1 mV, changed 25 ns before each clock edge.
-vp0 sp0 0 pwl(0 0.2975 75n 0.2975 76n 0.3005 175n 0.3005 176n 0.2995 275n 0.2995 276n 0.3005 475n 0.3005 476n 0.2995)
-vn0 sn0 0 pwl(0 0.3025 75n 0.3025 76n 0.2995 175n 0.2995 176n 0.3005 275n 0.3005 276n 0.2995 475n 0.2995 476n 0.3005)
-vp1 sp1 0 pwl(0 0.4975 75n 0.4975 76n 0.5005 175n 0.5005 176n 0.4995 275n 0.4995 276n 0.5005 475n 0.5005 476n 0.4995)
-vn1 sn1 0 pwl(0 0.5025 75n 0.5025 76n 0.4995 175n 0.4995 176n 0.5005 275n 0.5005 276n 0.4995 475n 0.4995 476n 0.5005)
-vp2 sp2 0 pwl(0 0.6975 75n 0.6975 76n 0.7005 175n 0.7005 176n 0.6995 275n 0.6995 276n 0.7005 475n 0.7005 476n 0.6995)
-vn2 sn2 0 pwl(0 0.7025 75n 0.7025 76n 0.6995 175n 0.6995 176n 0.7005 275n 0.7005 276n 0.6995 475n 0.6995 476n 0.7005)
+* enable low at the operating point, raised before the first clock edge as CAL is,
+* and lowered again after the last decision
+ven en 0 pwl(0 0 5n 0 6n {vdd} 2050n {vdd} 2051n 0)
 
-rp0 sp0 inp0 10k
-rn0 sn0 inn0 10k
-cp0 inp0 0 0.6p
-cn0 inn0 0 0.6p
+* One comparator at each common-mode level, with the trial's impedances: INP held on
+* 0.4 pF through 100 kohm, INN at the common mode through the replica's 6.5 kohm.
+* Cycles 0 to 6 carry -5, +1, -1, +1, +1, -1, -1 mV on INP, changed 230 ns (about six
+* time constants) before each clock edge.
+vp0 sp0 0 pwl(0 0.295 80n 0.295 81n 0.301 380n 0.301 381n 0.299 680n 0.299 681n 0.301 1280n 0.301 1281n 0.299)
+vn0 sn0 0 0.3
+vp1 sp1 0 pwl(0 0.495 80n 0.495 81n 0.501 380n 0.501 381n 0.499 680n 0.499 681n 0.501 1280n 0.501 1281n 0.499)
+vn1 sn1 0 0.5
+vp2 sp2 0 pwl(0 0.695 80n 0.695 81n 0.701 380n 0.701 381n 0.699 680n 0.699 681n 0.701 1280n 0.701 1281n 0.699)
+vn2 sn2 0 0.7
+
+rp0 sp0 inp0 100k
+rn0 sn0 inn0 6.5k
+cp0 inp0 0 0.4p
 vdd0 vdd0 0 {vdd}
-x0 vdd0 0 inp0 inn0 clk q0 kavcol_cmp
+x0 vdd0 0 inp0 inn0 clk en q0 kavcol_cmp
 
-rp1 sp1 inp1 10k
-rn1 sn1 inn1 10k
-cp1 inp1 0 0.6p
-cn1 inn1 0 0.6p
+rp1 sp1 inp1 100k
+rn1 sn1 inn1 6.5k
+cp1 inp1 0 0.4p
 vdd1 vdd1 0 {vdd}
-x1 vdd1 0 inp1 inn1 clk q1 kavcol_cmp
+x1 vdd1 0 inp1 inn1 clk en q1 kavcol_cmp
 
-rp2 sp2 inp2 10k
-rn2 sn2 inn2 10k
-cp2 inp2 0 0.6p
-cn2 inn2 0 0.6p
+rp2 sp2 inp2 100k
+rn2 sn2 inn2 6.5k
+cp2 inp2 0 0.4p
 vdd2 vdd2 0 {vdd}
-x2 vdd2 0 inp2 inn2 clk q2 kavcol_cmp
+x2 vdd2 0 inp2 inn2 clk en q2 kavcol_cmp
 
 .control
 set num_threads=1
-save clk vclk_supply q0 q1 q2 i(vdd0) i(vdd1) i(vdd2)
+save clk en vclk_supply q0 q1 q2 i(vdd0) i(vdd1) i(vdd2)
 
 * check the latch state at the operating point
-echo "operating point with CLK low"
+echo "operating point with CLK and EN low"
 op
 let op_idle_na = 0
 foreach n 0 1 2
@@ -55,7 +60,7 @@ echo "op_q_v = $&op_q_v"
 destroy all
 
 echo "running seven decisions at 0.3, 0.5 and 0.7 V"
-tran 0.05n 1000n
+tran 0.05n 2400n
 
 * check every decision and time each change of Q
 let half = v(vclk_supply)[0] / 2
@@ -64,7 +69,7 @@ let errors = 0
 let delay_ns = 0
 foreach n 0 1 2
   foreach k 1 2 3 4 5 6
-    let t0 = $k * 100n
+    let t0 = $k * 300n
     let t1 = t0 + 50n
     let t2 = t0 + 95n
     let t3 = t0 + 99n
@@ -102,15 +107,36 @@ end
 echo "delay_ns = $&delay_ns"
 echo "errors = $&errors"
 
-* take the idle current 240 ns after the last decision
+* take the idle current 250 ns after EN has fallen
 let static_na = 0
+let q_idle_v = 0
 foreach n 0 1 2
-  meas tran i_idle avg i(vdd$n) from=900n to=990n
+  meas tran i_idle avg i(vdd$n) from=2300n to=2390n
+  meas tran q_at_end max v(q$n) from=2300n to=2390n
   let i_na = -i_idle * 1e9
   if i_na > static_na
     let static_na = i_na
   end
+  if q_at_end > q_idle_v
+    let q_idle_v = q_at_end
+  end
 end
 echo "static_na = $&static_na"
+echo "q_idle_v = $&q_idle_v"
+destroy all
+
+* Skip the direct Newton iteration, so that gmin stepping must find the operating point.
+* A latch without a unique idle state settles at its metastable point here.
+echo "operating point by gmin stepping"
+option noopiter
+op
+let gmin_idle_na = 0
+foreach n 0 1 2
+  let i_na = -i(vdd$n) * 1e9
+  if i_na > gmin_idle_na
+    let gmin_idle_na = i_na
+  end
+end
+echo "gmin_idle_na = $&gmin_idle_na"
 .endc
 .end

@@ -1,11 +1,16 @@
 Comparator kickback and input capacitance
 
+.include $ROOT/benches/decision.inc
+
 vdd vdd 0 {vdd}
 
 * clock through a kit buffer on its own supply
 vclk_supply vclk_supply 0 {vdd}
-vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n 3)
+vclk clk_in 0 pulse(0 {vdd} 10n 1n 1n 49n 100n 2)
 xclk clk_in 0 0 vclk_supply vclk_supply clk sky130_fd_sc_hd__buf_2
+
+* enable raised before the first clock edge, as CAL is
+ven en 0 pwl(0 0 5n 0 6n {vdd})
 
 * kickback copies, 1 mV apart through 10 kohm with 0.6 pF
 vp0 sp0 0 0.3005
@@ -26,23 +31,24 @@ cp1 inp1 0 0.6p
 cn1 inn1 0 0.6p
 cp2 inp2 0 0.6p
 cn2 inn2 0 0.6p
-x0 vdd 0 inp0 inn0 clk q0 kavcol_cmp
-x1 vdd 0 inp1 inn1 clk q1 kavcol_cmp
-x2 vdd 0 inp2 inn2 clk q2 kavcol_cmp
+x0 vdd 0 inp0 inn0 clk en q0 kavcol_cmp
+x1 vdd 0 inp1 inn1 clk en q1 kavcol_cmp
+x2 vdd 0 inp2 inn2 clk en q2 kavcol_cmp
 
 * capacitance copy, INP ramped 20 mV while decided and again in reset
 vramp inp3 0 pwl(0 0.5 30n 0.5 40n 0.52 80n 0.52 90n 0.5)
 vref3 inn3 0 0.49
-x3 vdd 0 inp3 inn3 clk q3 kavcol_cmp
+x3 vdd 0 inp3 inn3 clk en q3 kavcol_cmp
 
 .control
 set num_threads=1
 save clk vclk_supply inp0 inn0 inp1 inn1 inp2 inn2 i(vramp)
-echo "running three decisions"
-tran 0.02n 300n
+echo "running two decisions"
+tran 0.02n 400n
 let half = v(vclk_supply)[0] / 2
 
-* measure the kick in the second decision and when both inputs are back within 0.1 mV
+* Measure the kick in the second decision and when both inputs are back within 0.1 mV.
+* INN recovers through its 40 ns input filter, so the window runs to 395 ns.
 meas tran t_fall when v(clk)=$&half fall=2
 let kick_mv = 0
 let kick_diff_mv = 0
@@ -58,7 +64,7 @@ foreach n 0 1 2
   meas tran kick_n max error_n from=100n to=200n
   meas tran kick_d max error_diff from=100n to=200n
   let t_settled = -1
-  meas tran t_settled when error_sum=0.1 fall=LAST from=100n to=205n
+  meas tran t_settled when error_sum=0.1 fall=LAST from=100n to=395n
   let recovery = (t_settled - t_fall) * 1e9
   if kick_p > kick_mv
     let kick_mv = kick_p

@@ -2,9 +2,9 @@ Trim DAC step size and linearity over every code
 
 vdd vdd 0 {vdd}
 
-* VBD from a diode-connected unit copy at the unit current of the bias block
-xdiode vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=12 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-iunit vbd 0 {2u/28}
+* VBD from a diode-connected half-unit copy at the half-unit current of the bias block
+xdiode vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=12 nf=1 ad=0.725 as=0.725 pd=6.08 ps=6.08
+iunit vbd 0 {2u/56}
 
 * LOAD held 0.3 V below VDD, where the amplifier's load leaves it
 vload vdd load 0.3
@@ -37,5 +37,22 @@ let unit_na = unit * 1e9
 let dnl_max_lsb = vecmax(abs(steps / unit - 1))
 let inl_max_lsb = vecmax(abs((current - current[0]) / unit - codes))
 print unit_na dnl_max_lsb inl_max_lsb
+let tmp = unit
+set lsb = "$&tmp"
+let tmp = v(d5)[32]
+set supply = "$&tmp"
+
+* Half unit at code 32, HALF off and on. The tighter tolerance keeps the
+* solver's error well under the 36 nA step on a 2.3 uA current.
+echo "dac_lsb: half unit at code 32"
+option reltol=1e-7
+alter vcode dc = 32
+op
+let tmp = -i(vload)
+set half_off = "$&tmp"
+alter vhalf dc = $supply
+op
+let half_lsb = (-i(vload) - $half_off) / $lsb
+print half_lsb
 .endc
 .end

@@ -95,7 +95,7 @@ These are the conditions under which the figures above were simulated.
 | Pin | Condition |
 |---|---|
 | VDD | 1.7 to 1.9 V, −20 to 85 °C |
-| VREF | the replica column's reset level at code 32 with HALF on, 0.622 V at tt and 0.572 V (ff_hot) to 0.668 V (ss_cold) over the corners, driven through up to 5 kΩ |
+| VREF | the replica column's reset level at code 32 with HALF on, 0.622 V at tt and 0.572 V (ff_hot) to 0.668 V (ss_cold) over the corners, driven through up to 7 kΩ |
 | PIX | the pixel's reset level (0.889 V at tt with the benches' pixel), then a fall of 0 to 150 mV in the TX window |
 | PIX load | Cin, 2.09 pF at tt and 1.85 to 2.35 pF over the corners, plus 68 fF of bottom plate and wiring to ground |
 | IBIAS | 1 uA sunk from the pin, within ±14 % of the replica's IBIAS |
@@ -121,16 +121,19 @@ The CDS interval between the falling edges of SHR and SHS is 1.8 us.
 
 ## Calibration
 
-After you release rst_n, the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches the code from D5 down. For each bit it closes RST and CAL for 0.5 us, so that G and OUT sit at VREF, then opens RST for a 2 us integration while CAL holds G at VREF. OUT ramps away from VREF at gm1·(Vreset − VREF)/C_OUT, which divides the comparator's offset by about 675 at tt. The logic clocks the comparator for one clock and keeps the bit if Q is low, that is, if OUT stayed below VREF. After the last bit HALF is turned on again, which puts the reset level within about half an LSB of VREF. The logic leaves reset two clocks after you release rst_n, so READY rises about 26.4 us after the release (27.403 us in the channel bench below, which releases rst_n at 1.05 us), with CAL open and the code held until the next rst_n.
+After you release rst_n, the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches the code from D5 down. For each bit it sets the trial code and closes RST and CAL for 2 us, so that G and OUT sit at VREF while the DAC current settles, then opens RST for a 2 us integration while CAL holds G at VREF. OUT ramps away from VREF, and the ramp divides the comparator's offset by the trial's effective gain, 180 to 320 over the corners with VREF through 7 kΩ (preamp_gain of the trim and threshold benches). The logic clocks the comparator for one clock and keeps the bit if Q is low, that is, if OUT stayed below VREF. The comparator's INN input carries an RC filter of 100 kΩ and 0.4 pF, so that both inputs present about 0.4 pF while it decides and its kickback does not act as an offset. One clock after the last decision the logic opens CAL and turns HALF on again, which puts the reset level within about half an LSB of VREF, and raises READY. The logic leaves reset two clocks after you release rst_n, so READY rises about 35.5 us after the release (36.503 us in the channel bench, which releases rst_n at 1.05 us), with CAL open and the code held until the next rst_n. While CAL is low the comparator holds Q low.
 
 | Step | Clocks | RST | CAL | HALF | CMPCLK |
 |---|---|---|---|---|---|
 | power-up wait | 100 | 1 | 0 | 1 | 0 |
-| trial reset | 5 | 1 | 1 | 0 | 0 |
+| trial reset | 20 | 1 | 1 | 0 | 0 |
 | trial integration | 20 | 0 | 1 | 0 | 0 |
 | compare | 1 | 0 | 1 | 0 | 1 |
 | decide | 1 | 0 | 1 | 0 | 0 |
+| end of search | 1 | 0 | 1 | 0 | 0 |
 | done, reading | | read cycle | 0 | 1 | 0 |
+
+VREF must come from a source of at most 7 kΩ at low frequency; the replica column's own output impedance at HS is 4.9 to 6.5 kΩ over the corners (replica bench). Each calibrating channel draws current from VREF during its trials, so calibrate the channels that share one replica one at a time, with CAL open in the others, or buffer VREF. No bench with several channels on one VREF has been run yet.
 
 Until READY the logic holds SHR and SHS low, so your ADC must not convert before it. Your replica column must run at code 32 with HALF on and the nominal IBIAS, with RST and SHS closed, so that HS gives VREF.
 

@@ -140,11 +140,47 @@ The flow's make rules keep stages that are already built, so a changed source co
 ## Model bench slowed by DC sweeps
 The first model bench took 8.5 minutes at one corner, because DC sweeps run about 20 times slower under the sign-off's `ngbehavior=hsa`. The bench now takes its gain and capacitances from two AC points each and its reset levels from operating points, and runs in about 45 s.
 
-## Pedestals of the switch deck do not match the channel
-benches/blocks/cds_switches.sp drives OUT through an ideal 5 kohm and 0.6 pF and has no 50 fF ADC load, and it gives pedestals of -0.30 and -0.56 mV at 0.6 and 1.2 V at tt, where the channel gives -0.51 mV at the reset level and -0.02 mV at the top. The model therefore takes its pedestals from a transient of the whole channel in the model bench. The block deck is unchanged, so its pedestal figures in doc/blocks.md describe that deck and not the channel.
+## Pedestals of the switch deck did not match the channel
+benches/blocks/cds_switches.sp drove OUT from an ideal source through 5 kohm and 0.6 pF, with no ADC load, and gave pedestals of -0.30 and -0.56 mV at 0.6 and 1.2 V at tt where the channel gives -0.51 mV at the reset level. The deck now reads two copies of the channel with the pixel model, VREF through its source resistance and 50 fF on HR and HS, so OUT is driven by the amplifier in its gain-4 loop. At the default reltol of 1e-3 the pedestal near the top of the swing was not resolved (-0.11 against -0.33 mV at tt), so the deck sets reltol 1e-4 and a 0.25 ns step. It gives -0.51 mV at the reset level, as the channel does, and -0.31 mV at the top.
 
-## Open-loop gain deck reads low
-benches/blocks/amp_gain.sp closes its DC loop through 1 Gohm, which loads the amplifier's output resistance of about 42 Mohm, so it reports 78.39 dB at tt where gm1 over the output conductance gives 78.8 dB. The model takes its open-loop gain from the AC conductances in the model bench instead. The block deck is unchanged, and the kavcol_amp configuration's row (at least 60 dB) is met with a wide margin either way.
+## Open-loop gain deck loaded the output
+benches/blocks/amp_gain.sp closed its DC loop through 1 Gohm from OUT to G, which loaded the amplifier's output resistance of about 45 Mohm, so it read 78.39 dB at tt instead of 78.77 dB. A 1e12 H inductor now closes the loop at DC only. An amplifier copy held at the same gate and output levels gives gm1 over the output conductance in the same run, and the two agree within 0.001 dB over the swing at every corner.
 
-## Comparator latch at its operating point under gmin stepping
-When the operating point of a channel deck needs gmin stepping, the latch's nodeset is lost and Q and QB both sit at about 0.78 V, so the initial point of benches/read.inc draws 34.4 uA from VDD instead of 18.1 uA. No row reads the supply at that point (the supply row comes from the channel bench's transient after power-up), and the model bench clocks the comparator once at 50 ns before it measures. The nodeset is unchanged.
+## Comparator latch with three operating points
+With CLK low both inputs of the NAND latch are high, so the latch had three DC solutions. A nodeset picked one, but it was lost whenever an operating point needed gmin stepping, and the initial point of the read bench then drew 34.4 uA (58 uA at ff_hot). The comparator now has an enable input EN, tied to CAL in the channel. While EN is low a third input on the QB gate holds QB high and Q low, so the idle state is unique, and the nodeset is gone. Forced gmin stepping gives the same 0.03 to 0.25 nA as a plain operating point at every corner.
+
+## Phase margin taken with SHS closed only
+The loop bench measured the gain-4 loop only with CS on OUT. In every read the loop also runs with both sampling switches open (1.0 to 1.2 us and 2.2 to 2.5 us), where the margin is about 10 degrees smaller, 92.1 against 102.1 degrees at ff_cold. The bench now measures both states, and pm_deg is the smaller.
+
+## Calibration biased by the comparator's kick
+Over 20 seeds the trim ended high at the hot corners (mean +0.155 mV at ss_hot, +0.173 mV at ff_hot). Bisecting VREF in one trial without mismatch put the decision threshold 0.05 to 0.08 mV below the reset level. The main term was the comparator's kick: OUT holds the charge that the input pair kicks onto it, while VREF, which comes through the replica's 5 to 6.5 kohm and carries about 1 fF at the comparator, lets it leak away within the decision, so the kick acted as an offset of 10 to 16 mV. INN now reaches its transistor through 100 kohm with 0.4 pF to VSS, so both gates see about 0.4 pF while the comparator decides, and the threshold lies within 0.003 mV of the reset level at every corner (doc/runs/calibration_bias.md).
+
+## Comparator decision under trapezoidal integration
+Under the trim bench's former numerics (trapezoidal, reltol 1e-3, 5 ns maximum step) the comparator was not monotonic at ff_hot. Between stiff sources Q was high from -70 to +5 mV, and with the new input network a threshold run still gave -0.29 mV at ff_hot. The comparator's sweep deck found gear integration at reltol 1e-4 the cheapest setting that agrees with a tight reference at every corner (trapezoidal at 1e-4 missed one point at ss_cold), at about twice the old cost per step. Every deck that clocks the comparator includes benches/decision.inc. A calibration run nevertheless takes about 30 s of CPU instead of about 55 s, because the trapezoidal runs spent many steps on the comparator's edges.
+
+## Half unit from two units in series
+HALF added 0.52 to 0.54 of a unit, because the ratio of two units in series to one rests on the model's length dependence. Every group is now built from half-width units (W 2.5, L 12), so that HALF is exactly one of them, and it adds 0.4996 to 0.5002 of an LSB at the five corners.
+
+## Half-width units against the unit-width bias diode
+W 2.5 and W 5 fall in different bins of the kit's PMOS model, so the half-width DAC units mirrored about 50 nA from the W 5 bias diodes instead of 35.7 nA, and the LSB grew by 40 % (0.44 to 0.56 mV at the gate). The bias diode is now built from 56 of the same half units, which brings the LSB back to 71 nA.
+
+## VBD coupled to the DAC's group tracks
+In the DAC's first layout the VBD tracks ran beside the group tracks, with up to 119 fF to the half unit's node and 54 fF to bit 5's. When a group's drain jumped between the LOAD and VSS steering states it kicked VBD, which holds about 30 pF behind a diode of about 27 uS, so the current was 0.6 to 1.3 LSB off 0.5 us after a code change. VBD now leaves each row at its left end, and a VDD plate covers each unit's channel. The error 0.5 us after a change is 0.20 to 0.38 LSB and 2.5 us after it at most 0.03 LSB. The rest comes from coupling between neighbouring group tracks and is not removed in the layout.
+
+## DAC current still settling when a trial integrates
+With the code changed at the start of a 0.5 us reset phase, a trial integrated while the DAC current was still up to 0.4 LSB off, and in 20 seeds at ff_hot a trial at code 28 decided at balance although the settled level lay half an LSB higher (worst trim error 0.425 mV). The reset phase of each trial is now 2 us (RESET_CYCLES 20), so integration starts about 0.05 LSB from the settled current, and calibration ends 9.1 us later, at about 35.5 us after the reset is released.
+
+## Trimmed level read while the DAC settled
+The trim bench read the trimmed level 1 us after HALF turned on, in the first RST phase after calibration, and found it 0.09 to 0.11 mV below its settled value on average at the hot corners. The bench now reads it in the second read's RST phase, 9 us after HALF turns on, and prints the first read's figure beside it.
+
+## CAL raced the last decision
+With the comparator's output forced low while CAL is low, CAL fell on the same clock edge that sampled the last decision. The logic now turns CAL off, and HALF and READY on, one clock after that edge.
+
+## Comparator decks with symmetric inputs
+With the INN network in place, the decision deck's old inputs (10 kohm and 0.6 pF on both sides) gave 12 wrong decisions at tt, because the network balances the kick only when INP is a held node of about 0.4 pF, as OUT is in a trial. The decision and offset decks drive INP through 100 kohm with 0.4 pF and INN through 6.5 kohm. The kickback deck needed a longer recovery window, because INN recovers through its 40 ns filter. At ff_hot the decision deck still gets the +1 mV decision at 0.3 V common mode wrong, which is a residual offset of just over 1 mV there (about 0.005 mV at the gate). It is below the channel's reset levels and stays in the deck as a listed miss.
+
+## Idle current read too soon after a decision
+The decision deck's transient idle current, taken 250 ns after EN falls, reads about 0.8 nA against 0.03 nA from the operating point at tt, because the comparator's floating tail node settles over microseconds. The operating-point bench, whose transient starts from its operating point, gives the same current both ways.
+
+## Pedestal near the top in the model bench
+The model bench takes its pedestals from a transient at the default reltol with a 5 ns step and PIX driven through 200 ohm, and its pedestal near the top of the swing reads about 0.31 mV higher than the switch deck's at tt. About 0.17 mV of it is numerics and 0.14 mV the stiff drive. The model bench is unchanged, and the finding stays in signoff/pending.
