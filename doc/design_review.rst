@@ -279,7 +279,8 @@ test or run that covers it.
      - moderate
      - The calibration's bias is judged by the decision threshold itself, bisected at a
        fixed code without mismatch; the 20-seed mean is printed for information.
-     - Row calibration_bias; the mean of signed_error_mv in doc/results.md.
+     - Row calibration_bias; the mean of signed_error_mv over the 20 seeds at every
+       corner in doc/runs/calibration_bias.md.
 
 Review of the calibration change
 --------------------------------
@@ -299,7 +300,7 @@ outright. Its findings and what was done:
      - Fix
      - Test or run
    * - E1
-     - The DAC current 0.5 us after a code change was still 0.2 to 0.38 LSB off, which
+     - The DAC current 0.5 us after a code change was still 0.2 to 0.46 LSB off, which
        over a 2 us integration shifts a trial's threshold by 0.03 to 0.06 mV, as large
        as the kick that was removed.
      - moderate

@@ -5,43 +5,48 @@ kavcol is a self-calibrating, low-noise column readout channel for a SKY130 CMOS
 ## Electrical characteristics
 
 <!-- datasheet results start -->
-From `signoff run signoff/kavcol.toml` on commit 82d69af, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The CI run of commit 36a60c6 on a clean clone gave the same figures. The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
+From `signoff run signoff/kavcol.toml` on commit 1775428, which ended in SIGNOFF PASS (25 December 2026, 8 cores). The amplifier, the gain capacitors and the trim DAC are simulated from their extracted layouts (capacitance only), and the bias, CDS switches and comparator from their schematics with estimated wire loads. The model row compares the real-number model with those transistors at each corner, the logic rows come from Icarus runs of the RTL around the model, and the flow rows from the stock OpenROAD flow on sky130hd. signoff labels a transistor row "met on the schematic" because part of the circuit is schematic. The noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.5983 | V | tt | 0.5983 | 0.5983 | met on the schematic |
-| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59821 | V | ff_hot | 0.59821 | 0.59841 | met on the schematic |
-| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.677 | us | ss_hot | 4.712 | 6.677 | met on the schematic |
-| supply current averaged over a read cycle, comparator idle | at most 60 | 18.089 | uA | tt | 18.089 | 18.089 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration, typical | at least 0.582, at most 0.618 | 0.59844 | V | tt | 0.59844 | 0.59844 | met on the schematic |
+| held CDS output for a 150 mV pixel signal, after power-up calibration | at least 0.582, at most 0.618 | 0.59833 | V | ff_cold | 0.59833 | 0.59852 | met on the schematic |
+| supply ramp to reset level settled within 1 mV, inside the calibration's power-up wait | at most 10 | 6.669 | us | ss_hot | 4.697 | 6.669 | met on the schematic |
+| supply current averaged over a read cycle, comparator idle | at most 60 | 18.074 | uA | tt | 18.074 | 18.074 | met on the schematic |
 | closed-loop gain, held CDS output over pixel step | at least 3.88, at most 4.12 | 3.9907 |  | ss_cold | 3.9907 | 3.9921 | met on the schematic |
-| settling to 0.1 % of a 0.6 V output step | at most 1000 | 786.9 | ns | ss_hot | 525.3 | 786.9 | met on the schematic |
-| phase margin of the gain-4 loop | at least 55 | 102.01 | deg | ff_cold | 102.01 | 104.98 | met on the schematic |
-| phase margin of the unity-feedback reset loop | at least 55 | 84.56 | deg | ss_cold | 84.56 | 89.71 | met on the schematic |
-| output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.7528 | V | ss_cold | 0.7528 | 1.0106 | met on the schematic |
-| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic |
-| input-referred noise at the pixel node, rms, stretch target | at most 300 | 88.49 | uV | ff_hot | 68.06 | 88.49 | met on the schematic (stretch) |
-| trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.384 | mV | ss_cold | 9.384 | 11.767 | met on the schematic |
-| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.385 | mV | ff_hot sample 3 | 0 | 0.385 | met on the schematic |
-| reset level against the reference before calibration, sigma over the samples | no limit | 1.3293 | mV | tt, sigma of 20 samples | 1.325 | 1.3492 | measured on the schematic (stretch) |
-| settled output of the real-number model against the transistors | at most 2 | 0.0485 | % | ff_hot | 0.0006 | 0.0485 | met on the schematic |
+| settling to 0.1 % of a 0.6 V output step | at most 1000 | 791.7 | ns | ss_hot | 526 | 791.7 | met on the schematic |
+| phase margin of the gain-4 loop | at least 55 | 92.14 | deg | ff_cold | 92.14 | 93.49 | met on the schematic |
+| phase margin of the unity-feedback reset loop | at least 55 | 84.59 | deg | ss_cold | 84.59 | 89.74 | met on the schematic |
+| output swing above the reset level with incremental gain still within 3 % of 4 | at least 0.6 | 0.7469 | V | ss_cold | 0.7469 | 1.0064 | met on the schematic |
+| input-referred noise at the pixel node, rms (.noise estimate) | at most 450 | 88.57 | uV | ff_hot | 68.08 | 88.57 | met on the schematic |
+| input-referred noise at the pixel node, rms, stretch target | at most 300 | 88.57 | uV | ff_hot | 68.08 | 88.57 | met on the schematic (stretch) |
+| trim span at the gate, smaller of the two directions from mid-code | at least 8 | 9.373 | mV | ss_cold | 9.373 | 11.781 | met on the schematic |
+| reset level against the reference after calibration, every mismatch sample | at most 0.6 | 0.238 | mV | tt sample 1 | 0 | 0.238 | met on the schematic |
+| reset level against the reference before calibration, sigma over the samples | no limit | 1.2892 | mV | tt, sigma of 20 samples | 1.2864 | 1.3069 | measured on the schematic (stretch) |
+| settled output of the real-number model against the transistors | at most 2 | 0.0485 | % | ff_hot | 0.0005 | 0.0485 | met on the schematic |
 | self-checking bench of the logic around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 76.847 | ns | tt | 76.847 | 76.847 | met |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.24719 | ns | tt | 0.24719 | 0.24719 | met |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 76.664 | ns | tt | 76.664 | 76.664 | met |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.26092 | ns | tt | 0.26092 | 0.26092 | met |
+| decision threshold of one trial against the reset level, code 32, HALF off, no mismatch | at least -0.05, at most 0.05 | 0.00354 | mV | ss_cold | 0.0015869 | 0.00354 | met on the schematic |
+| shift of that threshold under gear integration at reltol 1e-5 and a 1 ns step | at most 0.005 | 0.0003125 | mV | tt | 0.0003125 | 0.0003125 | met on the schematic |
+| trim code of one mismatch sample, decision numerics against tighter ones, difference | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| replica column's output impedance at HS, which the benches' 7 kohm VREF source must cover | at most 7000 | 6489.8 | ohm | ss_hot | 4944.1 | 6489.8 | met on the schematic |
+| reset level against the reference after calibration, the design's aim | at most 0.25 | 0.238 | mV | tt sample 1 | 0 | 0.238 | met on the schematic (stretch) |
 <!-- datasheet results end -->
 
 The noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The noise bench weights the output density at HS by 2(1 − cos 2πf·Δt) with Δt = 1.8 us, the CDS interval, integrates it and divides by the gain from PIX to HS. The weight counts white noise once for each sample, which includes the kT/C of both hold capacitors, and the reset switch's kT/C cancels because both samples share it.
 
-The drawn leaves are also judged alone, on their extracted layouts, in configurations of their own. In the CI run of commit 2453a22 all three ended in SIGNOFF PASS, and their layouts have not changed since:
+The drawn leaves are also judged alone, on their extracted layouts, in configurations of their own. The trim DAC was redrawn in commit 1775428; its figures come from `signoff run signoff/kavcol_dac.toml` on that commit, the amplifier's from the corrected open-loop deck on the same working tree, and the capacitors' from the CI run of commit 2453a22, whose layout has not changed since. All ended in SIGNOFF PASS.
 
 | Leaf | Figure | Result |
 |---|---|---|
-| kavcol_amp | open-loop gain from the reset level to 0.6 V above it, at least 60 dB | worst 75.3 dB at ff_hot |
+| kavcol_amp | open-loop gain from the reset level to 0.6 V above it, at least 60 dB | worst 75.6 dB at ff_hot |
 | kavcol_caps | Cin/Cf within 1 % of 4 | 3.9908 to 3.9927 |
-| kavcol_dac | step error at most 0.4 LSB | worst 0.007 LSB at the corners, 0.27 LSB over 20 mismatch samples at tt |
+| kavcol_dac | step error at most 0.4 LSB | worst 0.0076 LSB at the corners, 0.246 LSB over 20 mismatch samples at tt |
 
-The real-number model extends three figures beyond what CI runs on the transistors. Each comes from a record in doc/runs, made by a make target on the model with its parameters from the model bench at each corner.
+The real-number model extends three figures beyond what CI runs on the transistors. Each comes from a record in doc/runs, made by a make target on the model with its parameters from the model bench at each corner. The records were made before the calibration change of commit 1775428 and have not been rerun since, so they describe the earlier calibration.
 
 | Figure | Result | Record |
 |---|---|---|
@@ -63,7 +68,7 @@ The pins of `kavcol_channel` (spice/kavcol_channel.spice), in subcircuit order:
 | 4 | IBIAS | input | bias current, sunk from the pin |
 | 5 | VREF | input | reference level from the replica column |
 | 6 | RST | input | reset switch, G to OUT, closed when high |
-| 7 | CAL | input | calibration switch, G to VREF, closed when high |
+| 7 | CAL | input | calibration switch, G to VREF, closed when high; also enables the comparator |
 | 8 | SHR | input | reset sample onto HR, closed when high |
 | 9 | SHS | input | signal sample onto HS, closed when high |
 | 10 | CMPCLK | input | comparator clock, decides on the rising edge |
@@ -71,7 +76,7 @@ The pins of `kavcol_channel` (spice/kavcol_channel.spice), in subcircuit order:
 | 17 | HALF | input | half DAC unit, high steers it to the load |
 | 18 | HR | output | held reset sample |
 | 19 | HS | output | held signal sample |
-| 20 | Q | output | comparator decision, high when OUT was above VREF |
+| 20 | Q | output | comparator decision, high when OUT was above VREF; held low while CAL is low |
 
 The ports of `kavcol_control` (rtl/kavcol_control.sv), which drives every control input of the channel. In the benches each output reaches the channel through a sky130_fd_sc_hd__buf_2.
 
@@ -145,7 +150,7 @@ Three of the six leaves are drawn (layout/). The bias, the CDS switches and the 
 |---|---|---|
 | kavcol_amp | 45.4 x 28.1 | 1275 |
 | kavcol_caps | 68.2 x 70.2 | 4788 |
-| kavcol_dac | 129.6 x 108.0 | 13997 |
+| kavcol_dac | 129.6 x 121.0 | 15682 |
 
 ![kavcol_amp](img/kavcol_amp_layout.png) ![kavcol_caps](img/kavcol_caps_layout.png) ![kavcol_dac](img/kavcol_dac_layout.png)
 
@@ -153,11 +158,11 @@ Three of the six leaves are drawn (layout/). The bias, the CDS switches and the 
 
 ![G, OUT, HR and HS through power-up, calibration and one read at tt](img/channel_tt.png)
 
-G, OUT, HR and HS through power-up, calibration and the first read of a 152 mV pixel step, from `signoff sim signoff/kavcol.toml channel --corner tt` on the working tree later committed as 82d69af (transistors, three leaves extracted). The six calibration trials show as OUT's ramps between 11 and 27 us. The run gives cds_v 0.5983 V, trim code 32, start-up 5.612 us, supply current 18.089 uA and READY at 27.403 us.
+G, OUT, HR and HS through power-up, calibration and the first read of a 152 mV pixel step, from the channel bench at tt in `signoff run signoff/kavcol.toml` on commit 1775428 (transistors, three leaves extracted). The six calibration trials show as OUT's ramps between 13 and 36 us, each after a 2 us reset phase. The run gives cds_v 0.59844 V, trim code 32, start-up 5.600 us and supply current 18.074 uA, and READY rises at 36.5 us.
 
 ![Noise density at PIX and its integral with the CDS weight at tt](img/noise_tt.png)
 
-Noise density referred to PIX, without and with the CDS weight, and the weighted integral, from `signoff sim signoff/kavcol.toml noise --corner tt` on the same working tree (transistors, three leaves extracted, .noise estimate). The integral ends at 77.06 uV rms. The weight's nulls at multiples of 1/Δt (556 kHz) remove flicker noise and leave white noise counted twice.
+Noise density referred to PIX, without and with the CDS weight, and the weighted integral, from the noise bench at tt in the same run (transistors, three leaves extracted, .noise estimate). The integral ends at 77.10 uV rms. The weight's nulls at multiples of 1/Δt (556 kHz) remove flicker noise and leave white noise counted twice.
 
 ![Residual after trim and untrimmed offset over 1000 seeds](img/trim_residual.png)
 

@@ -165,10 +165,10 @@ HALF added 0.52 to 0.54 of a unit, because the ratio of two units in series to o
 W 2.5 and W 5 fall in different bins of the kit's PMOS model, so the half-width DAC units mirrored about 50 nA from the W 5 bias diodes instead of 35.7 nA, and the LSB grew by 40 % (0.44 to 0.56 mV at the gate). The bias diode is now built from 56 of the same half units, which brings the LSB back to 71 nA.
 
 ## VBD coupled to the DAC's group tracks
-In the DAC's first layout the VBD tracks ran beside the group tracks, with up to 119 fF to the half unit's node and 54 fF to bit 5's. When a group's drain jumped between the LOAD and VSS steering states it kicked VBD, which holds about 30 pF behind a diode of about 27 uS, so the current was 0.6 to 1.3 LSB off 0.5 us after a code change. VBD now leaves each row at its left end, and a VDD plate covers each unit's channel. The error 0.5 us after a change is 0.20 to 0.38 LSB and 2.5 us after it at most 0.03 LSB. The rest comes from coupling between neighbouring group tracks and is not removed in the layout.
+In the DAC's first layout the VBD tracks ran beside the group tracks, with up to 119 fF to the half unit's node and 54 fF to bit 5's. When a group's drain jumped between the LOAD and VSS steering states it kicked VBD, which holds about 30 pF behind a diode of about 27 uS, so the current was 0.6 to 1.3 LSB off 0.5 us after a code change. VBD now leaves each row at its left end, and a VDD plate covers each unit's channel. With the bias diode rebuilt from half units, the worst error 0.5 us after a change is 0.33 to 0.46 LSB and 2.5 us after it 0.02 to 0.04 LSB over the five corners (benches/blocks/dac_settling.sp). The rest comes from coupling between neighbouring group tracks, with N0 to NH at 201 fF, and is not removed in the layout. Steering the idle groups into a node held near LOAD's voltage instead of VSS took every error below 0.003 LSB in a scratch run of the old schematic; that node is not built.
 
 ## DAC current still settling when a trial integrates
-With the code changed at the start of a 0.5 us reset phase, a trial integrated while the DAC current was still up to 0.4 LSB off, and in 20 seeds at ff_hot a trial at code 28 decided at balance although the settled level lay half an LSB higher (worst trim error 0.425 mV). The reset phase of each trial is now 2 us (RESET_CYCLES 20), so integration starts about 0.05 LSB from the settled current, and calibration ends 9.1 us later, at about 35.5 us after the reset is released.
+With the code changed at the start of a 0.5 us reset phase, a trial integrated while the DAC current was still up to 0.4 LSB off, and in 20 seeds at ff_hot a trial at code 28 decided at balance although the settled level lay half an LSB higher (worst trim error 0.425 mV). The reset phase of each trial is now 2 us (RESET_CYCLES 20), so integration starts well within 0.1 LSB of the settled current, and calibration ends 9.1 us later, at about 35.5 us after the reset is released.
 
 ## Trimmed level read while the DAC settled
 The trim bench read the trimmed level 1 us after HALF turned on, in the first RST phase after calibration, and found it 0.09 to 0.11 mV below its settled value on average at the hot corners. The bench now reads it in the second read's RST phase, 9 us after HALF turns on, and prints the first read's figure beside it.

@@ -75,17 +75,17 @@ The reset level is the VGS of M1 at its current, 0.663 V. The output must reach 
 
 ## Results
 
-The block decks benches/blocks/amp_gain.sp and benches/blocks/amp_loop.sp run through signoff at any corner (doc/blocks.md). amp_gain.sp biases the amplifier from copies of M3, M4 and M2 with ideal currents: one M3 unit as a diode at 1 µA for VBP, an M4 copy with its source 0.3 V below VDD for VBPC, an M2 copy with its source at 0.3 V for VBNC, and an ideal 2.2 µA into LOAD for the DAC. It steps OUT from the reset level to 0.6 V above it in 25 mV steps and prints the lowest open-loop gain. amp_loop.sp closes the gain-4 loop with the real gain capacitors, hold switches and comparator, measures the loop gain by voltage and current injection at OUT, and times a 10 mV input step to 63 %.
+The block decks benches/blocks/amp_gain.sp and benches/blocks/amp_loop.sp run through signoff at any corner (doc/blocks.md). amp_gain.sp biases the amplifier from copies of M3, M4 and M2 with ideal currents: one M3 unit as a diode at 1 µA for VBP, an M4 copy with its source 0.3 V below VDD for VBPC, an M2 copy with its source at 0.3 V for VBNC, and an ideal 2.2 µA into LOAD for the DAC. It steps OUT from the reset level to 0.6 V above it in 25 mV steps, with an inductor closing the DC loop so that nothing resistive loads OUT, and prints the lowest open-loop gain. amp_loop.sp closes the gain-4 loop with the real gain capacitors, hold switches and comparator, measures the loop gain by voltage and current injection at OUT, and times a 10 mV input step to 63 %.
 
-The figures below are from `make -j3 blocks` at commit e6a0695 (doc/runs/blocks.log), on the extracted layout of the amplifier.
+The figures below are from `make -j4 blocks` at commit 1775428 (doc/runs/blocks.log), on the extracted layout of the amplifier. The open-loop deck closes its DC loop through an inductor, so no resistor loads OUT; until that commit it loaded OUT through 1 Gohm and read about 0.4 dB low.
 
 | Corner | Reset level (V) | Lowest gain over the swing (dB) | Loop unity-gain frequency (MHz) | Phase margin (°) | Step time constant (ns) |
 |---|---|---|---|---|---|
-| tt | 0.621 | 78.4 | 4.70 | 89.8 | 34.9 |
-| ss_cold | 0.668 | 78.1 | 4.69 | 90.1 | 34.9 |
-| ss_hot | 0.604 | 76.7 | 3.75 | 90.0 | 43.9 |
-| ff_cold | 0.634 | 79.0 | 5.79 | 89.6 | 28.2 |
-| ff_hot | 0.570 | 75.3 | 4.63 | 89.6 | 35.5 |
+| tt | 0.621 | 78.8 | 4.70 | 89.8 | 34.9 |
+| ss_cold | 0.668 | 78.4 | 4.69 | 90.1 | 34.9 |
+| ss_hot | 0.604 | 77.0 | 3.75 | 90.0 | 43.9 |
+| ff_cold | 0.634 | 79.4 | 5.79 | 89.6 | 28.2 |
+| ff_hot | 0.570 | 75.6 | 4.63 | 89.6 | 35.5 |
 
 The 0.7 pF hold capacitors load OUT while SHS is closed, which is why the unity-gain frequency lies below the 5 MHz of the first plan. The narrower loop lowers the noise, and settling with the column still holds at ss_hot.
 

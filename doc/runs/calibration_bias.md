@@ -24,7 +24,7 @@ HALF was two units in series and added 0.526 to 0.542 of a unit. Built as one of
 
 ## DAC current while a trial integrates
 
-The DAC's settling deck (benches/blocks/dac_settling.sp) steps the code as the search does. With the previous layout the current was 0.57 to 1.32 LSB off 0.5 us after the worst change, and with VBD routed away from the group tracks 0.20 to 0.38 LSB, falling to at most 0.03 LSB 2.5 us after the change. Over 20 seeds with the comparator's network and the new DAC, the trim bench gave these signed errors (`signoff sim signoff/kavcol.toml trim --samples 20` on the working tree, 25 December 2026):
+The DAC's settling deck (benches/blocks/dac_settling.sp) steps the code as the search does. With the previous layout the current was 0.57 to 1.32 LSB off 0.5 us after the worst change (a run of the deck on the previous layout). With VBD routed away from the group tracks and the bias diode built from half units it is 0.33 to 0.46 LSB, falling to 0.02 to 0.04 LSB 2.5 us after the change (`signoff sim benches/blocks/kavcol_blocks.toml dac_settling` at the five corners on commit 1775428). Over 20 seeds with the comparator's network and the new DAC, the trim bench gave these signed errors (`signoff sim signoff/kavcol.toml trim --samples 20` on the working tree, 25 December 2026):
 
 | Reset phase of a trial | Trimmed level read | ss_hot mean (mV) | ss_hot worst (mV) | ff_hot mean (mV) | ff_hot worst (mV) |
 |---|---|---|---|---|---|
