@@ -6,10 +6,10 @@ and a second reading of the architecture and the specification found two more ca
 (S1 and S2). A review of the first cut, by reading its netlists and decks and simulating
 its schematics at the five corners, found six more (C1 to C6), and reading the logic and
 its routed netlist found two (L1 and L2). A review of the drawn core, with the amplifier,
-gain capacitors and trim DAC extracted, found D1 to D8, and a reading of the amended
-architecture found P1 and P2 among others. Each case below was worked through against
-the circuit as built. The table gives the failing case, its severity, the fix and the
-test or run that covers it.
+gain capacitors and trim DAC extracted, found D1 to D8, a reading of the amended
+architecture found P1 and P2 among others, and a reading of the datasheet found T1.
+Each case below was worked through against the circuit as built. The table gives the
+failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,8 @@ test or run that covers it.
      - The open-loop deck closes its DC loop through an inductor and prints gm1 over
        the output conductance beside the gain. The switch deck reads two copies of the
        channel driven as in a read, with 50 fF on HR and HS. The comparator has an
-       enable input, tied to CAL, which forces Q low and QB high while it is low, so
-       its idle state is unique; the nodeset is gone.
+       enable input, tied to CAL, which holds QB high while it is low, so Q is low
+       while CLK is low and its idle state is unique; the nodeset is gone.
      - kavcol_amp's configuration (open_loop_gain); benches/blocks/cds_switches.sp at
        the five corners (doc/runs/blocks.log); the operating-point bench's
        cmp_op_idle_na and cmp_idle_na at every corner; the comparator's decision deck
@@ -281,6 +281,12 @@ test or run that covers it.
        fixed code without mismatch; the 20-seed mean is printed for information.
      - Row calibration_bias; the mean of signed_error_mv over the 20 seeds at every
        corner in doc/runs/calibration_bias.md.
+   * - T1
+     - The datasheet allowed IBIAS 14 % off the replica's, said Q stays low while CAL
+       is low, and gave no temperature for the calibration's code.
+     - moderate
+     - Datasheet corrected.
+     - Transistor runs outside CI, described in the commit message.
 
 Review of the calibration change
 --------------------------------
@@ -317,8 +323,8 @@ outright. Its findings and what was done:
      - Row startup at every corner, from a supply ramp; the channel and trim benches
        start from a ramp too.
    * - E3
-     - CAL, which now forces Q low, fell on the same clock edge that sampled the last
-       decision, a race that no timing check sees.
+     - CAL, which now forces Q low while CMPCLK is low, fell on the same clock edge
+       that sampled the last decision, a race that no timing check sees.
      - moderate
      - CAL falls, and HALF and READY rise, one clock after that edge.
      - SAR testbench and logic bench; READY at 355 clock edges.

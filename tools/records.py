@@ -551,7 +551,9 @@ def record_ibias(corners, supplies, sources):
         "method": (
             "The mismatch is the channel's IBIAS against the replica's, which sets VREF at the "
             "nominal 1 uA. The model moves its reset level by RESET_IBIAS_SLOPE times the "
-            "difference and changes nothing else with IBIAS. A mismatch is absorbed when "
+            "difference and changes nothing else with IBIAS: it keeps the DAC's step fixed, "
+            "while on the transistors the trim DAC is mirrored from IBIAS too, so these limits "
+            "overstate what the transistors absorb. A mismatch is absorbed when "
             "calibration by rtl/kavcol_control.sv leaves every column within "
             f"{TRIM_LIMIT * 1e3:.1f} mV of VREF, read as in the trim record. The search "
             f"bisects each direction from 0 and +-{IBIAS_BRACKET * 100:.0f} % to "

@@ -310,8 +310,9 @@ N 1800 200 1800 -200 {lab=Q}
 N 1800 -200 1840 -200 {lab=Q}
 
 T {with MBN3, EN low holds
-QB high and Q low, so the
-idle state is unique} 2065 -260 0 0 0.2 0.2 {}
+QB high, so the idle state
+is unique and Q = NOT OPB:
+a CLK pulse still sets Q} 2065 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -200 0 0 {name=MBP3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_hvt W=1 L=0.15}
 N 2020 -230 2020 -560 {lab=VDD}
 N 2020 -200 2050 -200 {lab=VDD}

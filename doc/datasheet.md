@@ -52,7 +52,7 @@ The real-number model extends three figures beyond what CI runs on the transisto
 |---|---|---|
 | Reset level against VREF after calibration, 1000 mismatch seeds | worst 0.284 mV (ff_hot), sigma 0.098 to 0.122 mV, none over 0.6 mV, from an untrimmed sigma of 1.186 mV | Trim residual over 1000 mismatch seeds (`make record_trim`) |
 | Gain and INL over pixel steps of 0 to 150 mV | gain 3.9907 (ss_cold) to 3.9937 (ff_hot), INL at most 0.029 mV at the output, 0.005 % of full scale (ss_hot) | Linearity of the held output (`make record_linearity`) |
-| IBIAS mismatch against the replica that the trim absorbs | −22.4 % to +27.6 % without mismatch, −17.1 % to +23.5 % over seeds 1 to 20 (worst corners) | IBIAS mismatch that the trim absorbs (`make record_ibias`) |
+| IBIAS mismatch against the replica that the trim absorbs | −22.4 % to +27.6 % without mismatch, −17.1 % to +23.5 % over seeds 1 to 20 (worst corners); the model keeps the DAC's step fixed when IBIAS moves, so these figures overstate what the transistors absorb | IBIAS mismatch that the trim absorbs (`make record_ibias`) |
 
 The model bench, run at each corner for these records, gives the model's held output within 0.0006 % (ss_cold) to 0.0485 % (ff_hot) of the transistors' for a 152 mV pixel step, against the specification's 2 %.
 
@@ -76,7 +76,7 @@ The pins of `kavcol_channel` (spice/kavcol_channel.spice), in subcircuit order:
 | 17 | HALF | input | half DAC unit, high steers it to the load |
 | 18 | HR | output | held reset sample |
 | 19 | HS | output | held signal sample |
-| 20 | Q | output | comparator decision, high when OUT was above VREF; held low while CAL is low |
+| 20 | Q | output | comparator decision, high when OUT was above VREF; low while CAL and CMPCLK are both low; with CAL low, Q still shows the decision of a CMPCLK pulse while CMPCLK is high |
 
 The ports of `kavcol_control` (rtl/kavcol_control.sv), which drives every control input of the channel. In the benches each output reaches the channel through a sky130_fd_sc_hd__buf_2.
 
@@ -103,12 +103,12 @@ These are the conditions under which the figures above were simulated.
 | VREF | the replica column's reset level at code 32 with HALF on, 0.622 V at tt and 0.572 V (ff_hot) to 0.668 V (ss_cold) over the corners, driven through up to 7 kΩ |
 | PIX | the pixel's reset level (0.889 V at tt with the benches' pixel), then a fall of 0 to 150 mV in the TX window |
 | PIX load | Cin, 2.09 pF at tt and 1.85 to 2.35 pF over the corners, plus 68 fF of bottom plate and wiring to ground |
-| IBIAS | 1 uA sunk from the pin, within ±14 % of the replica's IBIAS |
+| IBIAS | 1 uA sunk from the pin, equal to the replica's IBIAS |
 | Column | a source follower (nfet_01v8, W 1 um, L 0.5 um) with a 4 uA column bias and 1.5 pF of column line, for which the settling figure holds |
 | HR, HS | 50 fF each of ADC input, beside the 0.7 pF hold capacitors |
 | clk | 10 MHz |
 
-VREF levels and Cin are the model bench's reset_level_v and cin_pf at each corner, from the runs of the records above. The ±14 % for IBIAS is derived from two records. Without mismatch the trim absorbs −22.4 % to +27.6 % at the worst corners (IBIAS mismatch that the trim absorbs), and the largest untrimmed offset over 1000 seeds, 3.7 mV (Trim residual over 1000 mismatch seeds), takes up to 8.5 % of IBIAS of that range at ff_cold, where the reset level moves least with IBIAS. The bottom-plate capacitance is from the extraction of kavcol_caps. A larger column line or a smaller column bias slows the pixel's step, and the settling figure then no longer holds. Steps beyond 150 mV keep the gain within 3 % up to the swing figure, 0.7528 V above the reset level at ss_cold, which is a step of about 188 mV.
+VREF levels and Cin are the model bench's reset_level_v and cin_pf at each corner, from the runs of the records above. The trim DAC is mirrored from IBIAS too, so a column whose IBIAS is 14 % below the replica's and whose untrimmed offset is large and negative fails the trim row (0.6 mV from VREF) at the cold corners. The bottom-plate capacitance is from the extraction of kavcol_caps. A larger column line or a smaller column bias slows the pixel's step, and the settling figure then no longer holds. Steps beyond 150 mV keep the gain within 3 % up to the swing figure, 0.7528 V above the reset level at ss_cold, which is a step of about 188 mV.
 
 ## Read timing
 
@@ -126,7 +126,7 @@ The CDS interval between the falling edges of SHR and SHS is 1.8 us.
 
 ## Calibration
 
-After you release rst_n, the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches the code from D5 down. For each bit it sets the trial code and closes RST and CAL for 2 us, so that G and OUT sit at VREF while the DAC current settles, then opens RST for a 2 us integration while CAL holds G at VREF. OUT ramps away from VREF, and the ramp divides the comparator's offset by the trial's effective gain, 180 to 320 over the corners with VREF through 7 kΩ (preamp_gain of the trim and threshold benches). The logic clocks the comparator for one clock and keeps the bit if Q is low, that is, if OUT stayed below VREF. The comparator's INN input carries an RC filter of 100 kΩ and 0.4 pF, so that both inputs present about 0.4 pF while it decides and its kickback does not act as an offset. One clock after the last decision the logic opens CAL and turns HALF on again, which puts the reset level within about half an LSB of VREF, and raises READY. The logic leaves reset two clocks after you release rst_n, so READY rises about 35.5 us after the release (36.503 us in the channel bench, which releases rst_n at 1.05 us), with CAL open and the code held until the next rst_n. While CAL is low the comparator holds Q low.
+After you release rst_n, the logic holds RST closed at code 32 with HALF on for 10 us while the bias settles. It then turns HALF off and searches the code from D5 down. For each bit it sets the trial code and closes RST and CAL for 2 us, so that G and OUT sit at VREF while the DAC current settles, then opens RST for a 2 us integration while CAL holds G at VREF. OUT ramps away from VREF, and the ramp divides the comparator's offset by the trial's effective gain, 180 to 320 over the corners with VREF through 7 kΩ (preamp_gain of the trim and threshold benches). The logic clocks the comparator for one clock and keeps the bit if Q is low, that is, if OUT stayed below VREF. The comparator's INN input carries an RC filter of 100 kΩ and 0.4 pF, so that both inputs present about 0.4 pF while it decides and its kickback does not act as an offset. One clock after the last decision the logic opens CAL and turns HALF on again, which puts the reset level within about half an LSB of VREF, and raises READY. The logic leaves reset two clocks after you release rst_n, so READY rises about 35.5 us after the release (36.503 us in the channel bench, which releases rst_n at 1.05 us), with CAL open and the code held until the next rst_n. The code is right at the temperature and supply of the calibration. Over the whole temperature range the trimmed level of a column with a large untrimmed offset drifts beyond the trim row, so release rst_n again to recalibrate after a large change of temperature. While CAL and CMPCLK are both low, Q is low; with CAL low, Q still shows the decision of a CMPCLK pulse while CMPCLK is high.
 
 | Step | Clocks | RST | CAL | HALF | CMPCLK |
 |---|---|---|---|---|---|

@@ -147,7 +147,7 @@ benches/blocks/cds_switches.sp drove OUT from an ideal source through 5 kohm and
 benches/blocks/amp_gain.sp closed its DC loop through 1 Gohm from OUT to G, which loaded the amplifier's output resistance of about 45 Mohm, so it read 78.39 dB at tt instead of 78.77 dB. A 1e12 H inductor now closes the loop at DC only. An amplifier copy held at the same gate and output levels gives gm1 over the output conductance in the same run, and the two agree within 0.001 dB over the swing at every corner.
 
 ## Comparator latch with three operating points
-With CLK low both inputs of the NAND latch are high, so the latch had three DC solutions. A nodeset picked one, but it was lost whenever an operating point needed gmin stepping, and the initial point of the read bench then drew 34.4 uA (58 uA at ff_hot). The comparator now has an enable input EN, tied to CAL in the channel. While EN is low a third input on the QB gate holds QB high and Q low, so the idle state is unique, and the nodeset is gone. Forced gmin stepping gives the same 0.03 to 0.25 nA as a plain operating point at every corner.
+With CLK low both inputs of the NAND latch are high, so the latch had three DC solutions. A nodeset picked one, but it was lost whenever an operating point needed gmin stepping, and the initial point of the read bench then drew 34.4 uA (58 uA at ff_hot). The comparator now has an enable input EN, tied to CAL in the channel. While EN is low a third input on the QB gate holds QB high, so Q is low while CLK is low and the idle state is unique, and the nodeset is gone. Forced gmin stepping gives the same 0.03 to 0.25 nA as a plain operating point at every corner.
 
 ## Phase margin taken with SHS closed only
 The loop bench measured the gain-4 loop only with CS on OUT. In every read the loop also runs with both sampling switches open (1.0 to 1.2 us and 2.2 to 2.5 us), where the margin is about 10 degrees smaller, 92.1 against 102.1 degrees at ff_cold. The bench now measures both states, and pm_deg is the smaller.
